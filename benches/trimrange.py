@@ -1,0 +1,57 @@
+import sys
+
+import numpy as np
+
+from sar10 import trim
+from sar10.spice import parse_value
+from sar10.testbench import OffsetBench, comparator_body, open_session
+
+
+def trim_voltages(session, vdd: float) -> np.ndarray:
+    """vtrp - vtrn at every code, from operating points."""
+    volts = []
+    for code in range(trim.CODES):
+        for bit in range(6):
+            session.alter(f"vtrim{bit}", vdd * ((code >> bit) & 1))
+        session.command("op")
+        session.command("let trim_volts = v(vtrp) - v(vtrn)")
+        volts.append(parse_value(session.command("print trim_volts"), "trim_volts"))
+    return np.array(volts)
+
+
+def main() -> int:
+    session, env = open_session("trimrange", comparator_body())
+    vdd = float(env["SIGNOFF_VDD"])
+    try:
+        bench = OffsetBench(session, vdd, "outp")
+        bench.wait(2)
+        thresholds = {code: bench.threshold(code, 0.04) for code in (0, 31, 32, 63)}
+    finally:
+        session.close()
+
+    static, _ = open_session("trimcodes", [line for line in comparator_body() if not line.startswith(".tran")])
+    try:
+        volts = trim_voltages(static, vdd)
+    finally:
+        static.close()
+
+    middle = 0.5 * (thresholds[31] + thresholds[32])
+    up = middle - thresholds[63]
+    down = thresholds[0] - middle
+    steps = np.diff(volts)
+    gain = (thresholds[0] - thresholds[63]) / (volts[63] - volts[0])
+
+    for code, value in thresholds.items():
+        print(f"threshold_code{code}_mv = {value * 1e3:.4f}")
+    print(f"trim_reach_up_mv = {up * 1e3:.4f}")
+    print(f"trim_reach_down_mv = {down * 1e3:.4f}")
+    print(f"trim_range_mv = {min(up, down) * 1e3:.4f}")
+    print(f"trim_gain = {gain:.4f}")
+    print(f"trim_step_min_mv = {steps.min() * 1e3:.4f}")
+    print(f"trim_step_max_mv = {steps.max() * 1e3:.4f}")
+    print(f"trim_monotonic = {int(np.all(steps > 0))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,125 @@
+from pathlib import Path
+
+from sar10 import trim, tripsearch
+from sar10.spice import Session, SimulationError, environment, write_spiceinit
+
+PERIOD = 1 / 2.4e6
+EDGE = 1e-9
+# decisions are read this long before the rising edge that ends their cycle
+READ_AHEAD = 5e-9
+
+
+def clock_lines(node: str = "clk") -> list[str]:
+    """2.4 MHz clock, high (comparator reset) in the first half of each cycle, through 100 ohm and a wire."""
+    return [
+        f"vclock {node}_source 0 pulse({{vdd}} 0 {PERIOD / 2:.6e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+        f"rclock {node}_source {node} 100",
+        f"cclock {node} 0 50f",
+    ]
+
+
+def trim_lines(code: int = 32) -> list[str]:
+    lines = []
+    for bit in range(6):
+        lines.append(f"vtrim{bit} trim{bit}_source 0 dc {{vdd*{(code >> bit) & 1}}}")
+        lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
+    return lines
+
+
+def open_session(name: str, body: list[str], options: str = "method=gear reltol=1e-4") -> tuple[Session, dict]:
+    """Write NAME.sp in the run folder around signoff's header and cells, and start ngspice on it."""
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    write_spiceinit(folder)
+    lines = [
+        f"{name} bench",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".option {options}",
+        *body,
+        ".end",
+    ]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return Session(deck, folder, folder / f"{name}.ngspice.log"), env
+
+
+class ClockedTester:
+    """Drives the trim pins of a simulated part and reads one comparator decision each clock cycle."""
+
+    def __init__(self, session: Session, vdd: float, output: str, start_cycle: int = 0):
+        self.session = session
+        self.vdd = vdd
+        self.output = output
+        self.cycle = start_cycle
+
+    def advance(self, cycles: int) -> None:
+        if cycles < 0:
+            raise SimulationError(f"cannot wait {cycles} cycles")
+        if cycles:
+            self.cycle += cycles
+            self.session.run_until(self.cycle * PERIOD)
+
+    def apply(self, code: int) -> None:
+        for bit in range(6):
+            self.session.alter(f"vtrim{bit}", self.vdd * ((code >> bit) & 1))
+
+    def wait(self, cycles: int) -> None:
+        self.advance(cycles)
+
+    def decisions(self, count: int) -> list[int]:
+        first = self.cycle
+        self.advance(count)
+        result = []
+        for cycle in range(first + 1, first + count + 1):
+            level = self.session.value_at(f"v({self.output})", cycle * PERIOD - READ_AHEAD)
+            result.append(1 if level > self.vdd / 2 else 0)
+        return result
+
+
+# each comparator input sees a DAC top plate, fed through 2 kohm like its vcm switch
+TOP_PLATE = ["xcp inp vss cap_cmim w=46u l=46u", "xcn inn vss cap_cmim w=46u l=46u"]
+RESOLUTION = 20e-6
+
+
+def comparator_body() -> list[str]:
+    return [
+        "vss vss 0 0",
+        "vdd vdd 0 {vdd}",
+        "vref vref 0 {vref}",
+        "ibias vdd ibias {ibias}",
+        *clock_lines(),
+        "vcen cen_source 0 {vdd}",
+        "rcen cen_source cen 1k",
+        *trim_lines(),
+        "vinp inp_source 0 dc 0.5",
+        "vinn inn_source 0 dc 0.5",
+        "rinp inp_source inp 2k",
+        "rinn inn_source inn 2k",
+        *TOP_PLATE,
+        "xdac trim5 trim4 trim3 trim2 trim1 trim0 vtrp vtrn vcm vref vdd vss trimdac",
+        "xcomp inp inn vtrp vtrn clk cen ibias outp outn vdd vss comparator",
+        ".save v(outp) v(vtrp) v(vtrn)",
+        ".tran 20n 1m",
+    ]
+
+
+class OffsetBench(ClockedTester):
+    def differential(self, volts: float) -> int:
+        self.session.alter("vinp", 0.5 + volts / 2)
+        self.session.alter("vinn", 0.5 - volts / 2)
+        return self.decisions(1)[0]
+
+    def threshold(self, code: int, span: float) -> float:
+        self.apply(code)
+        self.wait(trim.SETTLE_CYCLES)
+        for limit in (span, 4 * span):
+            try:
+                return tripsearch.threshold(self.differential, -limit, limit, RESOLUTION)
+            except ValueError:
+                continue
+        raise SimulationError(f"no threshold within +-{4 * span} V at code {code}")
+
+    def shorted(self) -> None:
+        self.session.alter("vinp", 0.5)
+        self.session.alter("vinn", 0.5)

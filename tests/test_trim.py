@@ -1,0 +1,181 @@
+import math
+
+import numpy as np
+import pytest
+
+from sar10 import trim
+
+STEP = 0.889e-3
+
+
+class SyntheticPart:
+    """A comparator with a known offset, trimmed 1:1 by a string of 0.889 mV steps centred between codes 31 and 32.
+
+    The trim voltage follows a code change with a first-order lag of tau cycles, and each decision may carry
+    seeded Gaussian noise.
+    """
+
+    def __init__(self, offset, tau_cycles=0.0, noise=0.0, seed=1):
+        self.offset = offset
+        self.tau = tau_cycles
+        self.noise = noise
+        self.random = np.random.default_rng(seed)
+        self.target = self.volts(32)
+        self.applied = self.target
+        self.log = []
+
+    @staticmethod
+    def volts(code):
+        return (code - 31.5) * STEP
+
+    def apply(self, code):
+        self.log.append(("apply", code))
+        self.target = self.volts(code)
+
+    def advance(self, cycles):
+        if self.tau == 0:
+            self.applied = self.target
+        else:
+            self.applied = self.target + (self.applied - self.target) * math.exp(-cycles / self.tau)
+
+    def wait(self, cycles):
+        self.log.append(("wait", cycles))
+        self.advance(cycles)
+
+    def decisions(self, count):
+        result = []
+        for _ in range(count):
+            self.advance(1)
+            total = self.offset + self.applied + self.random.normal(0.0, self.noise)
+            result.append(int(total > 0))
+        return result
+
+    def residual(self, code):
+        return self.offset + self.volts(code)
+
+
+def expected_code(offset):
+    return min(max(math.floor(31.5 - offset / STEP), 0), 63)
+
+
+@pytest.mark.parametrize("offset", [-20.3e-3, -10.05e-3, -0.2e-3, 0.3e-3, 7.77e-3, 24.1e-3])
+def test_noiseless_search_lands_on_the_code_below_the_threshold(offset):
+    part = SyntheticPart(offset)
+    result = trim.search(part, count=1)
+    assert result.code == expected_code(offset)
+    assert -STEP < part.residual(result.code) <= 0
+
+
+def test_offsets_of_either_sign_move_the_code_the_opposite_way():
+    assert trim.search(SyntheticPart(+10e-3), count=1).code == 20
+    assert trim.search(SyntheticPart(-10e-3), count=1).code == 42
+
+
+def test_offsets_beyond_the_reach_pin_the_code_at_an_end():
+    assert trim.search(SyntheticPart(+40e-3), count=1).code == 0
+    assert trim.search(SyntheticPart(-40e-3), count=1).code == 63
+
+
+def test_every_trial_waits_the_settle_count_before_deciding():
+    part = SyntheticPart(3e-3)
+    trim.search(part, count=4, settle_cycles=trim.SETTLE_CYCLES)
+    waits = [value for kind, value in part.log if kind == "wait"]
+    applies = [value for kind, value in part.log if kind == "apply"]
+    assert waits and all(value == trim.SETTLE_CYCLES for value in waits)
+    assert len(applies) == len(waits) + 1
+
+
+def test_settle_wait_covers_the_filter_lag():
+    # tau of 0.62 cycles is the vtrp filter at slow; a one-cycle wait must go wrong somewhere
+    offsets = np.linspace(-25e-3, 25e-3, 101)
+    settled = [trim.search(SyntheticPart(o, tau_cycles=0.62), count=1).code for o in offsets]
+    assert settled == [expected_code(o) for o in offsets]
+    hurried = [trim.search(SyntheticPart(o, tau_cycles=0.62), count=1, settle_cycles=1).code for o in offsets]
+    assert hurried != settled
+
+
+def test_counting_keeps_every_noisy_die_within_one_millivolt():
+    random = np.random.default_rng(7)
+    residuals = []
+    for die in range(300):
+        part = SyntheticPart(random.uniform(-25e-3, 25e-3), tau_cycles=0.62, noise=0.27e-3, seed=die)
+        result = trim.search(part, count=trim.TESTER_COUNT)
+        residuals.append(part.residual(result.code))
+    residuals = np.abs(residuals)
+    assert residuals.max() < 1.0e-3
+    assert np.mean(residuals) < 0.4e-3
+
+
+def test_single_decisions_on_a_noisy_die_do_worse_than_counting():
+    random = np.random.default_rng(7)
+    single, counted = [], []
+    for die in range(300):
+        offset = random.uniform(-25e-3, 25e-3)
+        part = SyntheticPart(offset, noise=0.27e-3, seed=die)
+        single.append(abs(part.residual(trim.search(part, count=1).code)))
+        part = SyntheticPart(offset, noise=0.27e-3, seed=die)
+        counted.append(abs(part.residual(trim.search(part, count=trim.TESTER_COUNT).code)))
+    assert max(single) > max(counted)
+
+
+class ScriptedPart:
+    """Returns fixed counts of ones for given codes, for the final choice between two neighbours."""
+
+    def __init__(self, ones_by_code, count):
+        self.ones = ones_by_code
+        self.count = count
+        self.code = None
+
+    def apply(self, code):
+        self.code = code
+
+    def wait(self, cycles):
+        pass
+
+    def decisions(self, count):
+        ones = self.ones(self.code)
+        return [1] * ones + [0] * (count - ones)
+
+
+@pytest.mark.parametrize("below, above, chosen", [(15, 31, 20), (1, 17, 21), (12, 19, 21), (12, 20, 20), (14, 18, 20)])
+def test_final_choice_takes_the_neighbour_whose_count_is_nearer_half(below, above, chosen):
+    # codes up to 20 give few ones, 21 and up many; the threshold lies between 20 and 21
+    def ones(code):
+        if code <= 19:
+            return 0
+        if code == 20:
+            return below
+        if code == 21:
+            return above
+        return 32
+
+    result = trim.search(ScriptedPart(ones, 32), count=32)
+    assert result.code == chosen
+    assert result.counts[20] == below and result.counts[21] == above
+
+
+class GarbledPart(SyntheticPart):
+    def __init__(self, reply):
+        super().__init__(0.0)
+        self.reply = reply
+
+    def decisions(self, count):
+        return self.reply(count)
+
+
+@pytest.mark.parametrize(
+    "reply",
+    [lambda count: [], lambda count: [1] * (count + 1), lambda count: [2] * count, lambda count: [None] * count],
+)
+def test_garbled_decisions_fail(reply):
+    with pytest.raises(ValueError):
+        trim.search(GarbledPart(reply), count=4)
+
+
+def test_bad_settings_fail():
+    with pytest.raises(ValueError):
+        trim.search(SyntheticPart(0.0), count=0)
+    with pytest.raises(ValueError):
+        trim.search(SyntheticPart(0.0), count=1, settle_cycles=0)
+    with pytest.raises(ValueError):
+        trim.count_ones(SyntheticPart(0.0), 64, 1, 1)
