@@ -11,3 +11,19 @@ build/rtl/sar_logic_cosim.vvp: $(RTL_SOURCES)
 
 logic:
 	python3 benches/logic.py
+
+# set-up, main job and tests
+PYTHON := python3
+
+.PHONY: setup test convert
+
+setup:
+	bash scripts/setup.sh
+
+# the main job: one whole conversion run at the typical corner
+convert: setup rtl
+	signoff sim signoff/adc.toml ramp --corner tt
+
+test: setup rtl
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/adc.toml

@@ -10,13 +10,15 @@ from sar10.testbench import PERIOD, ClockedTester, clock_lines, open_session, tr
 VVP = Path("build/rtl/sar_logic_cosim.vvp")
 CONVERSIONS = 16
 FULL_SCALE = 0.985
-RESET_CYCLES = 4
-TRIM_START = 8
+# vcm's decoupling charges with tau of about 2 us after power-up
+RESET_CYCLES = 24
+TRIM_START = 28
 # six bit trials and one neighbour, each a settle wait and one decision
 TRIM_CYCLES = 7 * (trim.SETTLE_CYCLES + trim.SIMULATION_COUNT) + trim.SETTLE_CYCLES
+# the first conversion after test mode samples the flat start, the other fifteen the ramp
 RAMP_START = TRIM_START + TRIM_CYCLES + 6
-RAMP_CYCLES = (CONVERSIONS + 1) * 12
-STOP = RAMP_START + RAMP_CYCLES + 16
+RAMP_CYCLES = (CONVERSIONS - 1) * 12
+STOP = RAMP_START + RAMP_CYCLES + 12
 
 LOGIC_IN = ["clk", "rst_n", "tm", "cmp"]
 CONTROL = [f"ctl{bit}" for bit in range(33, -1, -1)]
@@ -34,9 +36,10 @@ def body(vdd: float) -> list[str]:
     ramp = f"pwl(0 {{v0}} {start:.6e} {{v0}} {stop:.6e} {{v1}})"
     outputs = " ".join(LOGIC_OUT)
     return [
+        # power-up from zero, so the bootstrap capacitors start empty
         "vss vss 0 0",
-        "vdd vdd 0 {vdd}",
-        "vref vref 0 {vref}",
+        "vdd vdd 0 pwl(0 0 100n {vdd})",
+        "vref vref 0 pwl(0 0 100n {vref})",
         "ibias vdd ibias {ibias}",
         *clock_lines(),
         *trim_lines(),
@@ -67,7 +70,7 @@ def body(vdd: float) -> list[str]:
 
         ".save v(cmp) v(s_top) v(valid) " + " ".join(f"v({name})" for name in DOUT)
         + " v(vinp_source) v(vinn_source) i(vdd) i(vref) v(xadc.topp) v(xadc.topn)",
-        ".tran 20n 1m",
+        ".tran 20n 1m uic",
     ]
 
 
@@ -104,7 +107,8 @@ def main() -> int:
         tester.advance(TRIM_START + TRIM_CYCLES - tester.cycle)
 
         # leave test mode a quarter cycle after an edge, away from the logic's clock
-        session.run_until((tester.cycle + 0.25) * PERIOD)
+        released = (tester.cycle + 0.25) * PERIOD
+        session.run_until(released)
         session.alter("vtest", 0.0)
         session.run_until(STOP * PERIOD)
 
@@ -124,11 +128,12 @@ def main() -> int:
 
     samples = crossings(time, column["v(s_top)"], vdd / 2, rising=False)
     strobes = crossings(time, column["v(valid)"], vdd / 2, rising=True)
+    # every conversion after test mode counts, the first one sampled on the flat start of the ramp
     inputs, codes = [], []
     ramp_start, ramp_stop = RAMP_START * PERIOD, (RAMP_START + RAMP_CYCLES) * PERIOD
     for strobe in strobes:
         earlier = samples[samples < strobe]
-        if not earlier.size or not ramp_start <= earlier[-1] <= ramp_stop:
+        if not earlier.size or earlier[-1] < released:
             continue
         instant = strobe + PERIOD / 2
         bits = [int(np.interp(instant, time, column[f"v({name})"]) > vdd / 2) for name in DOUT]

@@ -1,0 +1,306 @@
+.subckt cdac_unit top bottom
+* 2 x 2 um, 6.3 fF, sigma 0.5 %
+xc top bottom cap_cmim w=2u l=2u
+.ends cdac_unit
+
+.subckt cdac_2 top bottom
+x1 top bottom cdac_unit
+x2 top bottom cdac_unit
+.ends cdac_2
+
+.subckt cdac_4 top bottom
+x1 top bottom cdac_2
+x2 top bottom cdac_2
+.ends cdac_4
+
+.subckt cdac_8 top bottom
+x1 top bottom cdac_4
+x2 top bottom cdac_4
+.ends cdac_8
+
+.subckt cdac_16 top bottom
+x1 top bottom cdac_8
+x2 top bottom cdac_8
+.ends cdac_16
+
+.subckt cdac_32 top bottom
+x1 top bottom cdac_16
+x2 top bottom cdac_16
+.ends cdac_32
+
+.subckt cdac_64 top bottom
+x1 top bottom cdac_32
+x2 top bottom cdac_32
+.ends cdac_64
+
+.subckt cdac_128 top bottom
+x1 top bottom cdac_64
+x2 top bottom cdac_64
+.ends cdac_128
+
+.subckt cdac top bus vcm s_in s_top b8u b8l b7u b7l b6u b6l b5u b5l b4u b4l b3u b3l b2u b2l b1u b1l b0 vref vdd vss
+
+* input buffers, minimum size
+xn1 in_b s_in vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp1 in_b s_in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xn2 in_buf in_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp2 in_buf in_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xn3 top_b s_top vss vss sg13_lv_nmos w=0.15u l=0.13u
+xp3 top_b s_top vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn4 top_on top_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp4 top_on top_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* non-overlap
+* track = nor(in_b, enable_late) closes the input switches only after the drivers are off,
+* drive = nor(in_buf, pass_late) starts the drivers only after the input switches are open
+xp5 track_mid in_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xp6 track enable_late track_mid vdd sg13_lv_pmos w=0.6u l=0.13u
+xn5 track in_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xn6 track enable_late vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp7 drive_mid in_buf vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xp8 drive pass_late drive_mid vdd sg13_lv_pmos w=0.6u l=0.13u
+xn7 drive in_buf vss vss sg13_lv_nmos w=0.3u l=0.13u
+xn8 drive pass_late vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* input switch gates, about 110 fF of l = 0.5 um gates on each
+xn9 pass_b track vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp9 pass_b track vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn10 pass pass_b vss vss sg13_lv_nmos w=1u l=0.13u
+xp10 pass pass_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* driver enables, about 20 fF each
+xn11 enable_b drive vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp11 enable_b drive vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xn12 enable enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp12 enable enable_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* local delays, four l = 2 um inverters, 6 ns of non-overlap at tt and 5 ns at fast
+xnpass1 pass_d1 pass vss vss sg13_lv_nmos w=0.15u l=2u
+xppass1 pass_d1 pass vdd vdd sg13_lv_pmos w=0.3u l=2u
+xnpass2 pass_d2 pass_d1 vss vss sg13_lv_nmos w=0.15u l=2u
+xppass2 pass_d2 pass_d1 vdd vdd sg13_lv_pmos w=0.3u l=2u
+xnpass3 pass_d3 pass_d2 vss vss sg13_lv_nmos w=0.15u l=2u
+xppass3 pass_d3 pass_d2 vdd vdd sg13_lv_pmos w=0.3u l=2u
+xnpass4 pass_late pass_d3 vss vss sg13_lv_nmos w=0.15u l=2u
+xppass4 pass_late pass_d3 vdd vdd sg13_lv_pmos w=0.3u l=2u
+xnenable1 enable_d1 enable vss vss sg13_lv_nmos w=0.15u l=2u
+xpenable1 enable_d1 enable vdd vdd sg13_lv_pmos w=0.3u l=2u
+xnenable2 enable_d2 enable_d1 vss vss sg13_lv_nmos w=0.15u l=2u
+xpenable2 enable_d2 enable_d1 vdd vdd sg13_lv_pmos w=0.3u l=2u
+xnenable3 enable_d3 enable_d2 vss vss sg13_lv_nmos w=0.15u l=2u
+xpenable3 enable_d3 enable_d2 vdd vdd sg13_lv_pmos w=0.3u l=2u
+xnenable4 enable_late enable_d3 vss vss sg13_lv_nmos w=0.15u l=2u
+xpenable4 enable_late enable_d3 vdd vdd sg13_lv_pmos w=0.3u l=2u
+
+* top plate switch to vcm
+* minimum length leaks least: 0.77 nA at fast 70 C with the plate at 0 V, 32 kohm at slow near vcm
+xtop top top_on vcm vss sg13_lv_nmos w=1.2u l=0.13u
+* the pmos pulls a plate that jumped above vcm back at the start of tracking, where the nmos has only 0.58 V
+* of gate drive at slow; off with its gate at vdd it leaks only through its junctions
+xtopp top top_b vcm vdd sg13_lv_pmos w=8u l=0.13u
+
+* bottom plates
+* each has a transmission gate to bus (l = 0.5 um, width by weight, so every plate tracks with about 2 ns
+* at slow mid-rail) and a clocked inverter from vref and vss (width by weight, under 3 ns at slow)
+
+* 8u, 128 units: tg 3.8 kohm at slow mid-rail, driver 2 and 1 um
+x8u top plate8u cdac_128
+xns8u plate8u pass bus vss sg13_lv_nmos w=4u l=0.5u
+xps8u plate8u pass_b bus vdd sg13_lv_pmos w=4u l=0.5u
+xnb8u b8u_b b8u vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb8u b8u_b b8u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu8u up8u b8u_b vref vdd sg13_lv_pmos w=2u l=0.13u
+xpe8u plate8u enable_b up8u vdd sg13_lv_pmos w=2u l=0.13u
+xne8u plate8u enable down8u vss sg13_lv_nmos w=1u l=0.13u
+xnd8u down8u b8u_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* 8l, 128 units: tg 3.8 kohm at slow mid-rail, driver 2 and 1 um
+x8l top plate8l cdac_128
+xns8l plate8l pass bus vss sg13_lv_nmos w=4u l=0.5u
+xps8l plate8l pass_b bus vdd sg13_lv_pmos w=4u l=0.5u
+xnb8l b8l_b b8l vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb8l b8l_b b8l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu8l up8l b8l_b vref vdd sg13_lv_pmos w=2u l=0.13u
+xpe8l plate8l enable_b up8l vdd sg13_lv_pmos w=2u l=0.13u
+xne8l plate8l enable down8l vss sg13_lv_nmos w=1u l=0.13u
+xnd8l down8l b8l_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* 7u, 64 units: tg and driver half the msb half's
+x7u top plate7u cdac_64
+xns7u plate7u pass bus vss sg13_lv_nmos w=2u l=0.5u
+xps7u plate7u pass_b bus vdd sg13_lv_pmos w=2u l=0.5u
+xnb7u b7u_b b7u vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb7u b7u_b b7u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu7u up7u b7u_b vref vdd sg13_lv_pmos w=1u l=0.13u
+xpe7u plate7u enable_b up7u vdd sg13_lv_pmos w=1u l=0.13u
+xne7u plate7u enable down7u vss sg13_lv_nmos w=0.5u l=0.13u
+xnd7u down7u b7u_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* 7l, 64 units: tg and driver half the msb half's
+x7l top plate7l cdac_64
+xns7l plate7l pass bus vss sg13_lv_nmos w=2u l=0.5u
+xps7l plate7l pass_b bus vdd sg13_lv_pmos w=2u l=0.5u
+xnb7l b7l_b b7l vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb7l b7l_b b7l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu7l up7l b7l_b vref vdd sg13_lv_pmos w=1u l=0.13u
+xpe7l plate7l enable_b up7l vdd sg13_lv_pmos w=1u l=0.13u
+xne7l plate7l enable down7l vss sg13_lv_nmos w=0.5u l=0.13u
+xnd7l down7l b7l_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* 6u, 32 units: a quarter
+x6u top plate6u cdac_32
+xns6u plate6u pass bus vss sg13_lv_nmos w=1u l=0.5u
+xps6u plate6u pass_b bus vdd sg13_lv_pmos w=1u l=0.5u
+xnb6u b6u_b b6u vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb6u b6u_b b6u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu6u up6u b6u_b vref vdd sg13_lv_pmos w=0.5u l=0.13u
+xpe6u plate6u enable_b up6u vdd sg13_lv_pmos w=0.5u l=0.13u
+xne6u plate6u enable down6u vss sg13_lv_nmos w=0.3u l=0.13u
+xnd6u down6u b6u_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* 6l, 32 units: a quarter
+x6l top plate6l cdac_32
+xns6l plate6l pass bus vss sg13_lv_nmos w=1u l=0.5u
+xps6l plate6l pass_b bus vdd sg13_lv_pmos w=1u l=0.5u
+xnb6l b6l_b b6l vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb6l b6l_b b6l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu6l up6l b6l_b vref vdd sg13_lv_pmos w=0.5u l=0.13u
+xpe6l plate6l enable_b up6l vdd sg13_lv_pmos w=0.5u l=0.13u
+xne6l plate6l enable down6l vss sg13_lv_nmos w=0.3u l=0.13u
+xnd6l down6l b6l_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* 5u, 16 units: an eighth, nmos driver at minimum
+x5u top plate5u cdac_16
+xns5u plate5u pass bus vss sg13_lv_nmos w=0.5u l=0.5u
+xps5u plate5u pass_b bus vdd sg13_lv_pmos w=0.5u l=0.5u
+xnb5u b5u_b b5u vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb5u b5u_b b5u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu5u up5u b5u_b vref vdd sg13_lv_pmos w=0.3u l=0.13u
+xpe5u plate5u enable_b up5u vdd sg13_lv_pmos w=0.3u l=0.13u
+xne5u plate5u enable down5u vss sg13_lv_nmos w=0.15u l=0.13u
+xnd5u down5u b5u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* 5l, 16 units: an eighth, nmos driver at minimum
+x5l top plate5l cdac_16
+xns5l plate5l pass bus vss sg13_lv_nmos w=0.5u l=0.5u
+xps5l plate5l pass_b bus vdd sg13_lv_pmos w=0.5u l=0.5u
+xnb5l b5l_b b5l vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb5l b5l_b b5l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu5l up5l b5l_b vref vdd sg13_lv_pmos w=0.3u l=0.13u
+xpe5l plate5l enable_b up5l vdd sg13_lv_pmos w=0.3u l=0.13u
+xne5l plate5l enable down5l vss sg13_lv_nmos w=0.15u l=0.13u
+xnd5l down5l b5l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* 4u, 8 units: tg 0.3 um, drivers at minimum
+x4u top plate4u cdac_8
+xns4u plate4u pass bus vss sg13_lv_nmos w=0.3u l=0.5u
+xps4u plate4u pass_b bus vdd sg13_lv_pmos w=0.3u l=0.5u
+xnb4u b4u_b b4u vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb4u b4u_b b4u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu4u up4u b4u_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
+xpe4u plate4u enable_b up4u vdd sg13_lv_pmos w=0.15u l=0.13u
+xne4u plate4u enable down4u vss sg13_lv_nmos w=0.15u l=0.13u
+xnd4u down4u b4u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* 4l, 8 units: tg 0.3 um, drivers at minimum
+x4l top plate4l cdac_8
+xns4l plate4l pass bus vss sg13_lv_nmos w=0.3u l=0.5u
+xps4l plate4l pass_b bus vdd sg13_lv_pmos w=0.3u l=0.5u
+xnb4l b4l_b b4l vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb4l b4l_b b4l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu4l up4l b4l_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
+xpe4l plate4l enable_b up4l vdd sg13_lv_pmos w=0.15u l=0.13u
+xne4l plate4l enable down4l vss sg13_lv_nmos w=0.15u l=0.13u
+xnd4l down4l b4l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* 3u, 4 units: minimum devices
+x3u top plate3u cdac_4
+xns3u plate3u pass bus vss sg13_lv_nmos w=0.15u l=0.5u
+xps3u plate3u pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
+xnb3u b3u_b b3u vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb3u b3u_b b3u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu3u up3u b3u_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
+xpe3u plate3u enable_b up3u vdd sg13_lv_pmos w=0.15u l=0.13u
+xne3u plate3u enable down3u vss sg13_lv_nmos w=0.15u l=0.13u
+xnd3u down3u b3u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* 3l, 4 units: minimum devices
+x3l top plate3l cdac_4
+xns3l plate3l pass bus vss sg13_lv_nmos w=0.15u l=0.5u
+xps3l plate3l pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
+xnb3l b3l_b b3l vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb3l b3l_b b3l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu3l up3l b3l_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
+xpe3l plate3l enable_b up3l vdd sg13_lv_pmos w=0.15u l=0.13u
+xne3l plate3l enable down3l vss sg13_lv_nmos w=0.15u l=0.13u
+xnd3l down3l b3l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* 2u, 2 units: minimum devices
+x2u top plate2u cdac_2
+xns2u plate2u pass bus vss sg13_lv_nmos w=0.15u l=0.5u
+xps2u plate2u pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
+xnb2u b2u_b b2u vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb2u b2u_b b2u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu2u up2u b2u_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
+xpe2u plate2u enable_b up2u vdd sg13_lv_pmos w=0.15u l=0.13u
+xne2u plate2u enable down2u vss sg13_lv_nmos w=0.15u l=0.13u
+xnd2u down2u b2u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* 2l, 2 units: minimum devices
+x2l top plate2l cdac_2
+xns2l plate2l pass bus vss sg13_lv_nmos w=0.15u l=0.5u
+xps2l plate2l pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
+xnb2l b2l_b b2l vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb2l b2l_b b2l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu2l up2l b2l_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
+xpe2l plate2l enable_b up2l vdd sg13_lv_pmos w=0.15u l=0.13u
+xne2l plate2l enable down2l vss sg13_lv_nmos w=0.15u l=0.13u
+xnd2l down2l b2l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* 1u, 1 unit: minimum devices
+x1u top plate1u cdac_unit
+xns1u plate1u pass bus vss sg13_lv_nmos w=0.15u l=0.5u
+xps1u plate1u pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
+xnb1u b1u_b b1u vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb1u b1u_b b1u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu1u up1u b1u_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
+xpe1u plate1u enable_b up1u vdd sg13_lv_pmos w=0.15u l=0.13u
+xne1u plate1u enable down1u vss sg13_lv_nmos w=0.15u l=0.13u
+xnd1u down1u b1u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* 1l, 1 unit: minimum devices
+x1l top plate1l cdac_unit
+xns1l plate1l pass bus vss sg13_lv_nmos w=0.15u l=0.5u
+xps1l plate1l pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
+xnb1l b1l_b b1l vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb1l b1l_b b1l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu1l up1l b1l_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
+xpe1l plate1l enable_b up1l vdd sg13_lv_pmos w=0.15u l=0.13u
+xne1l plate1l enable down1l vss sg13_lv_nmos w=0.15u l=0.13u
+xnd1l down1l b1l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* 0, 1 unit: minimum devices
+x0 top plate0 cdac_unit
+xns0 plate0 pass bus vss sg13_lv_nmos w=0.15u l=0.5u
+xps0 plate0 pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
+xnb0 b0_b b0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb0 b0_b b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpu0 up0 b0_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
+xpe0 plate0 enable_b up0 vdd sg13_lv_pmos w=0.15u l=0.13u
+xne0 plate0 enable down0 vss sg13_lv_nmos w=0.15u l=0.13u
+xnd0 down0 b0_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* dummy unit, on bus while tracking and at vss while converting
+xd top plate_dummy cdac_unit
+xnsd plate_dummy pass bus vss sg13_lv_nmos w=0.15u l=0.5u
+xpsd plate_dummy pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
+xned plate_dummy enable vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* wire loads: top plate route over the array, bus, msb plate routes
+xw1 top vss cparasitic c=80f
+xw2 bus vss cparasitic c=40f
+xw3 plate8u vss cparasitic c=40f
+xw4 plate8l vss cparasitic c=40f
+xw5 plate7u vss cparasitic c=20f
+xw6 plate7l vss cparasitic c=20f
+.ends cdac
