@@ -26,4 +26,4 @@ convert: setup rtl
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/adc.toml
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

@@ -41,6 +41,11 @@ def main() -> int:
     steps = np.diff(volts)
     gain = (thresholds[0] - thresholds[63]) / (volts[63] - volts[0])
 
+    if env["SIGNOFF_CORNER"] == "tt":
+        # every code's trip point once: its trim voltage from the operating point, moved by the measured gain
+        for code, volts_code in enumerate(volts):
+            trip = middle - gain * (volts_code - 0.5 * (volts[31] + volts[32]))
+            print(f"# code {code}: trim voltage {volts_code * 1e3:+.4f} mV, trip point {trip * 1e3:+.4f} mV")
     for code, value in thresholds.items():
         print(f"threshold_code{code}_mv = {value * 1e3:.4f}")
     print(f"trim_reach_up_mv = {up * 1e3:.4f}")

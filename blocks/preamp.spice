@@ -11,6 +11,11 @@ xmcasc ncasc ibias vss vss sg13_lv_nmos w=2u l=4u  ; 1 uA into the cascode diode
 xdfold nfold nfold vdd vdd sg13_lv_pmos w=2u l=2u  ; quarter of a folding source
 xdcasc ncasc ncasc vdd vdd sg13_lv_pmos w=0.5u l=5u  ; strong inversion, sets the folding node 0.3 V below vdd
 
+* bias decoupling: the latch's full swing couples through the cascode gates, and a shared bias node would pass it
+* from one side to the other
+xcdcasc ncasc vdd cap_cmim w=10u l=10u  ; 0.15 pF, a few times the two cascodes' gate capacitance
+xcdfold nfold vdd cap_cmim w=10u l=10u  ; 0.15 pF on the folding gates for the same reason
+
 * input pair
 xinp sp inp taili vss sg13_lv_nmos w=16u l=0.5u ng=4  ; weak inversion, W*L = 8 um2 for 1.4 mV sigma, short L for gm/Id 28
 xinn sn inn taili vss sg13_lv_nmos w=16u l=0.5u ng=4
