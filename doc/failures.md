@@ -53,3 +53,17 @@ two 24-bit output ports, most significant half first; the instance's bit list is
 
 **Verilator rejected a comment that began with the tool's own name.** Cause: Verilator reads such comments as
 pragmas. Fix: the comment was reworded.
+
+## Comparator
+
+**The trim range bench stopped at tt with 'timestep too small' on the cascode bias node.** Seen 21 ns after a
+falling clock edge, when the restoring latch fired while the trim voltage was still settling towards the input.
+Cause: the cascode bias node ncasc (1 uA into a long PMOS diode) had nothing on it but the two cascodes' gates, so
+the latch nodes' full swing coupled straight onto it, and through it from one side of the preamp to the other.
+Fix: 0.15 pF cap_cmim from ncasc and from the folding bias node nfold to vdd. The same bench then ran through
+(trim_range 27.7 mV at tt, schematic, run `signoff sim signoff/adc.toml trimrange --corner tt`).
+
+**Cascode headroom at slow is below the plan's figure.** The latch bench at slow prints cascode_vsd_min = 0.165 V
+(schematic) against the 0.26 V that the plan's headroom budget gave; the latch nodes sit at 0.35 V in reset and
+0.64 V after integration, and the folding node at 0.81 V. The pre-gain (21 at slow) and tau (0.56 ns) still meet
+their marks, so nothing was changed in this first cut; the margin is for the next pass on the comparator.
