@@ -62,6 +62,8 @@ Cause: the cascode bias node ncasc (1 uA into a long PMOS diode) had nothing on 
 the latch nodes' full swing coupled straight onto it, and through it from one side of the preamp to the other.
 Fix: 0.15 pF cap_cmim from ncasc and from the folding bias node nfold to vdd. The same bench then ran through
 (trim_range 27.7 mV at tt, schematic, run `signoff sim signoff/adc.toml trimrange --corner tt`).
+The fix did not hold at slow: in the first clean-clone `signoff run`, the trimrange bench at slow stopped the same
+way on ncasc, and 15 of the 80 trim samples stopped on the ibias node. This failure is still open.
 
 **Cascode headroom at slow is below the plan's figure.** The latch bench at slow prints cascode_vsd_min = 0.165 V
 (schematic) against the 0.26 V that the plan's headroom budget gave; the latch nodes sit at 0.35 V in reset and
