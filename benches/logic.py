@@ -38,6 +38,8 @@ def figure(text, name):
 def self_checking_bench():
     folder = BUILD / "verilator"
     shutil.rmtree(folder, ignore_errors=True)
+    # Verilator does not make a missing -Mdir path, and a clean clone has no build/logic yet
+    folder.mkdir(parents=True)
     run(["verilator", "--binary", "--timing", "-j", "2",
          "-Wno-WIDTHEXPAND", "-Wno-WIDTHTRUNC", "-Wno-ZERODLY", "--top-module", "sar_logic_tb",
          "-Mdir", folder, "-o", "sar_logic_tb", BENCH, *RTL], timeout=600)

@@ -1,25 +1,31 @@
 import sys
 
 from sar10 import trim
-from sar10.testbench import OffsetBench, comparator_body, open_session
+from sar10.testbench import READ_AHEAD, OffsetBench, attempts, comparator_body, open_session
+
+# a trimmed part is within one 0.89 mV step; the search widens fourfold if not
+AFTER_SPAN = 0.002
+
+
+def measure(trtol: float | None) -> tuple[trim.TrimResult, float, float]:
+    session, env = open_session("trim", comparator_body(trtol))
+    try:
+        bench = OffsetBench(session, float(env["SIGNOFF_VDD"]), "outp")
+        bench.shorted()
+        result = trim.search(bench, count=trim.SIMULATION_COUNT)
+        after = bench.threshold(result.code, AFTER_SPAN)
+
+        # the correction pair moves the trip point by the trim voltage, one to one, so the untrimmed offset is
+        # the trimmed trip point plus the trim voltage of the chosen code
+        instant = session.time - READ_AHEAD
+        before = after + session.value_at("v(vtrp)", instant) - session.value_at("v(vtrn)", instant)
+    finally:
+        session.close()
+    return result, before, after
 
 
 def main() -> int:
-    session, env = open_session("trim", comparator_body())
-    try:
-        bench = OffsetBench(session, float(env["SIGNOFF_VDD"]), "outp")
-        bench.wait(2)
-
-        # untrimmed: the threshold at mid code plus the trim voltage that code applies
-        before = bench.threshold(32, 0.04)
-        before += session.value_at("v(vtrp)", session.time) - session.value_at("v(vtrn)", session.time)
-
-        bench.shorted()
-        result = trim.search(bench, count=trim.SIMULATION_COUNT)
-        after = bench.threshold(result.code, 0.005)
-    finally:
-        session.close()
-
+    result, before, after = attempts(measure)
     print(f"trim_code = {result.code}")
     print(f"offset_before_trim_mv = {before * 1e3:.4f}")
     print(f"offset_after_trim_mv = {after * 1e3:.4f}")

@@ -4,7 +4,7 @@ import numpy as np
 
 from sar10 import trim
 from sar10.spice import parse_value
-from sar10.testbench import OffsetBench, comparator_body, open_session
+from sar10.testbench import OffsetBench, attempts, comparator_body, open_session
 
 
 def trim_voltages(session, vdd: float) -> np.ndarray:
@@ -19,15 +19,19 @@ def trim_voltages(session, vdd: float) -> np.ndarray:
     return np.array(volts)
 
 
-def main() -> int:
-    session, env = open_session("trimrange", comparator_body())
-    vdd = float(env["SIGNOFF_VDD"])
+def end_thresholds(trtol: float | None) -> tuple[dict[int, float], dict]:
+    """Trip points at both ends and the middle two codes, from one transient."""
+    session, env = open_session("trimrange", comparator_body(trtol))
     try:
-        bench = OffsetBench(session, vdd, "outp")
-        bench.wait(2)
-        thresholds = {code: bench.threshold(code, 0.04) for code in (0, 31, 32, 63)}
+        bench = OffsetBench(session, float(env["SIGNOFF_VDD"]), "outp")
+        return {code: bench.threshold(code, 0.04) for code in (0, 31, 32, 63)}, env
     finally:
         session.close()
+
+
+def main() -> int:
+    thresholds, env = attempts(end_thresholds)
+    vdd = float(env["SIGNOFF_VDD"])
 
     static, _ = open_session("trimcodes", [line for line in comparator_body() if not line.startswith(".tran")])
     try:

@@ -93,4 +93,14 @@ xwln ln vss cparasitic c=2f
 xwtail tail vss cparasitic c=1f
 xwoutp outp vss cparasitic c=2f
 xwoutn outn vss cparasitic c=2f
+* the restoring latch's own nets: with only minimum devices' capacitance on them, its firing about 22 ns after the
+* falling edge stopped 4 of 40 trim runs at slow with 'timestep too small'
+xwrs rs vss cparasitic c=0.5f
+xwra ra vss cparasitic c=0.5f
+xwrb rb vss cparasitic c=0.5f
+xwqa qa vss cparasitic c=1f
+xwqb qb vss cparasitic c=1f
+xwfireb fireb vss cparasitic c=1f
+xwsetb setb vss cparasitic c=1f
+xwresetb resetb vss cparasitic c=1f
 .ends latch

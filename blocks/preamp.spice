@@ -1,11 +1,11 @@
 .subckt preamp inp inn vtrp vtrn lp ln ibias vdd vss
 
-* bias reference
+* bias reference: the diode on the pin, the mirror gates on nbias
 xref ibias ibias vss vss sg13_lv_nmos w=20u l=4u ng=5  ; five 2 uA units for 10 uA, long L against drain-voltage pull
-xtaili taili ibias vss vss sg13_lv_nmos w=12u l=4u ng=3  ; 6 uA, weak inversion keeps 0.15 V headroom at slow
-xtailc tailc ibias vss vss sg13_lv_nmos w=12u l=4u ng=3  ; same units as the input tail
-xmfold nfold ibias vss vss sg13_lv_nmos w=3.8u l=4u  ; 2 uA, narrowed for its higher drain voltage
-xmcasc ncasc ibias vss vss sg13_lv_nmos w=2u l=4u  ; 1 uA into the cascode diode
+xtaili taili nbias vss vss sg13_lv_nmos w=12u l=4u ng=3  ; 6 uA, weak inversion keeps 0.15 V headroom at slow
+xtailc tailc nbias vss vss sg13_lv_nmos w=12u l=4u ng=3  ; same units as the input tail
+xmfold nfold nbias vss vss sg13_lv_nmos w=3.8u l=4u  ; 2 uA, narrowed for its higher drain voltage
+xmcasc ncasc nbias vss vss sg13_lv_nmos w=2u l=4u  ; 1 uA into the cascode diode
 
 * folding and cascode bias
 xdfold nfold nfold vdd vdd sg13_lv_pmos w=2u l=2u  ; quarter of a folding source
@@ -15,6 +15,10 @@ xdcasc ncasc ncasc vdd vdd sg13_lv_pmos w=0.5u l=5u  ; strong inversion, sets th
 * from one side to the other
 xcdcasc ncasc vdd cap_cmim w=10u l=10u  ; 0.15 pF, a few times the two cascodes' gate capacitance
 xcdfold nfold vdd cap_cmim w=10u l=10u  ; 0.15 pF on the folding gates for the same reason
+* the mirror gates sit behind an RC filter, so the tails' kicks at each clock edge stay off the bias pin and its
+* diode, and the diode's noise above a few MHz stays off the tails
+xrbias ibias nbias vss rhigh w=0.5u l=18u  ; about 60 kohm at 1.6 kohm a square, carries no DC current
+xcdbias nbias vss cap_cmim w=18u l=18u  ; 0.5 pF: a 30 ns filter, short next to one 208 ns clock phase
 
 * input pair
 xinp sp inp taili vss sg13_lv_nmos w=16u l=0.5u ng=4  ; weak inversion, W*L = 8 um2 for 1.4 mV sigma, short L for gm/Id 28

@@ -1,7 +1,10 @@
 from pathlib import Path
+from typing import Callable, TypeVar
 
 from sar10 import trim, tripsearch
 from sar10.spice import Session, SimulationError, environment, write_spiceinit
+
+T = TypeVar("T")
 
 PERIOD = 1 / 2.4e6
 EDGE = 1e-9
@@ -26,8 +29,10 @@ def trim_lines(code: int = 32) -> list[str]:
     return lines
 
 
-def open_session(name: str, body: list[str], options: str = "method=gear reltol=1e-4") -> tuple[Session, dict]:
-    """Write NAME.sp in the run folder around signoff's header and cells, and start ngspice on it."""
+def open_session(name: str, body: list[str]) -> tuple[Session, dict]:
+    """Write NAME.sp in the run folder around signoff's header and cells, and start ngspice on it.
+
+    The simulator options are signoff's header's, from the configuration's [spice] table."""
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     write_spiceinit(folder)
@@ -35,7 +40,6 @@ def open_session(name: str, body: list[str], options: str = "method=gear reltol=
         f"{name} bench",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".option {options}",
         *body,
         ".end",
     ]
@@ -52,6 +56,9 @@ class ClockedTester:
         self.vdd = vdd
         self.output = output
         self.cycle = start_cycle
+        # the code on the trim pins and the cycle it was set in; None until the first apply
+        self.code = None
+        self.changed = start_cycle
 
     def advance(self, cycles: int) -> None:
         if cycles < 0:
@@ -61,8 +68,16 @@ class ClockedTester:
             self.session.run_until(self.cycle * PERIOD)
 
     def apply(self, code: int) -> None:
+        if code == self.code:
+            return
         for bit in range(6):
             self.session.alter(f"vtrim{bit}", self.vdd * ((code >> bit) & 1))
+        self.code = code
+        self.changed = self.cycle
+
+    def settle(self) -> None:
+        """Wait until the applied code has stood for the procedure's settle wait."""
+        self.wait(max(0, trim.SETTLE_CYCLES - (self.cycle - self.changed)))
 
     def wait(self, cycles: int) -> None:
         self.advance(cycles)
@@ -82,7 +97,7 @@ TOP_PLATE = ["xcp inp vss cap_cmim w=46u l=46u", "xcn inn vss cap_cmim w=46u l=4
 RESOLUTION = 20e-6
 
 
-def comparator_body() -> list[str]:
+def comparator_body(trtol: float | None = None) -> list[str]:
     return [
         "vss vss 0 0",
         "vdd vdd 0 {vdd}",
@@ -100,8 +115,27 @@ def comparator_body() -> list[str]:
         "xdac trim5 trim4 trim3 trim2 trim1 trim0 vtrp vtrn vcm vref vdd vss trimdac",
         "xcomp inp inn vtrp vtrn clk cen ibias outp outn vdd vss comparator",
         ".save v(outp) v(vtrp) v(vtrn)",
+        *([f".option trtol={trtol:g}"] if trtol is not None else []),
         ".tran 20n 1m",
     ]
+
+
+# ngspice's truncation-error factor for each attempt: the configuration's (default 7), then tighter ones
+TRTOL_ATTEMPTS = (None, 3, 1)
+
+
+def attempts(measure: Callable[[float | None], T]) -> T:
+    """measure(trtol) with the configuration's options; again with a tighter truncation check only when ngspice
+    stopped with 'timestep too small', which it does at the latch's clock edges in some runs whatever the circuit's
+    state (see the design failures). Each retry is printed; any other error, or the last attempt's, is raised."""
+    for number, trtol in enumerate(TRTOL_ATTEMPTS, start=1):
+        try:
+            return measure(trtol)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or number == len(TRTOL_ATTEMPTS):
+                raise
+            print(f"# attempt {number} stopped ({error}); again with trtol = {TRTOL_ATTEMPTS[number]}")
+    raise AssertionError("unreachable")
 
 
 class OffsetBench(ClockedTester):
@@ -112,7 +146,7 @@ class OffsetBench(ClockedTester):
 
     def threshold(self, code: int, span: float) -> float:
         self.apply(code)
-        self.wait(trim.SETTLE_CYCLES)
+        self.settle()
         for limit in (span, 4 * span):
             try:
                 return tripsearch.threshold(self.differential, -limit, limit, RESOLUTION)

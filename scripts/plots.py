@@ -1,0 +1,100 @@
+"""Draws the datasheet's plots from the logs of one `signoff run signoff/adc.toml`.
+
+usage: python3 scripts/plots.py BUILD_FOLDER OUTPUT_FOLDER
+BUILD_FOLDER is the run's build/signoff/adc; the plots are schematic figures of that run.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CONVERSION = re.compile(r"^# conversion \d+: input ([-+0-9.]+) V, code (\d+), error ([-+0-9.]+) LSB$")
+CODE = re.compile(r"^# code (\d+): trim voltage ([-+0-9.]+) mV, trip point ([-+0-9.]+) mV$")
+FIGURE = re.compile(r"^(offset_before_trim_mv|offset_after_trim_mv) = ([-+0-9.eE]+)$")
+
+
+def lines(path: Path) -> list[str]:
+    if not path.is_file():
+        sys.exit(f"plots: {path} missing")
+    return path.read_text().splitlines()
+
+
+def matches(path: Path, pattern: re.Pattern) -> list[tuple[str, ...]]:
+    found = [m.groups() for m in map(pattern.match, lines(path)) if m]
+    if not found:
+        sys.exit(f"plots: nothing matching {pattern.pattern!r} in {path}")
+    return found
+
+
+def ramp(build: Path, out: Path) -> None:
+    rows = matches(build / "spec" / "ramp" / "tt" / "command.log", CONVERSION)
+    volts = [float(r[0]) for r in rows]
+    errors = [float(r[2]) for r in rows]
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    axis.plot(volts, errors, "o-")
+    axis.axhline(2, color="r", ls="--")
+    axis.axhline(-2, color="r", ls="--")
+    axis.set_xlabel("differential input (V)")
+    axis.set_ylabel("code error (LSB)")
+    axis.set_title("Ramp codes from the best-fit line, tt, schematic")
+    figure.tight_layout()
+    figure.savefig(out / "ramp_error.png")
+
+
+def trim_codes(build: Path, out: Path) -> None:
+    rows = matches(build / "spec" / "trimrange" / "tt" / "command.log", CODE)
+    codes = [int(r[0]) for r in rows]
+    trips = [float(r[2]) for r in rows]
+    if codes != list(range(64)):
+        sys.exit(f"plots: trim codes {codes} are not 0..63")
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    axis.step(codes, trips, where="mid")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("trip point (mV)")
+    axis.set_title("Comparator trip point against trim code, tt, schematic")
+    figure.tight_layout()
+    figure.savefig(out / "trim_codes.png")
+
+
+def trim_offsets(build: Path, out: Path) -> None:
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=100, sharey=True)
+    for axis, corner in zip(axes, ("slow", "fast")):
+        runs = sorted((build / "spec" / "trim").glob(f"{corner}_sample_*"))
+        if len(runs) != 40:
+            sys.exit(f"plots: {len(runs)} trim runs at {corner}, expected 40")
+        before, after = [], []
+        for run in runs:
+            values = dict(matches(run / "command.log", FIGURE))
+            if set(values) != {"offset_before_trim_mv", "offset_after_trim_mv"}:
+                sys.exit(f"plots: {run} lacks a trim figure")
+            before.append(float(values["offset_before_trim_mv"]))
+            after.append(float(values["offset_after_trim_mv"]))
+        axis.plot(before, after, "o", ms=3)
+        axis.axhline(1, color="r", ls="--")
+        axis.axhline(-1, color="r", ls="--")
+        axis.set_xlabel("offset before trim (mV)")
+        axis.set_title(f"{corner}, 40 samples")
+    axes[0].set_ylabel("offset after trim (mV)")
+    figure.suptitle("Comparator offset, schematic", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "trim_offsets.png")
+
+
+def main() -> int:
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    build, out = Path(sys.argv[1]), Path(sys.argv[2])
+    out.mkdir(parents=True, exist_ok=True)
+    ramp(build, out)
+    trim_codes(build, out)
+    trim_offsets(build, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

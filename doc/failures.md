@@ -31,8 +31,8 @@ internal step at 0.2 ns. Fix: a 20 ns print step; the step control still resolve
 
 **The static 64:1 trim tree costs 85 % of a comparator-and-trim transient.** Cause: its 252 PSP devices are
 evaluated at every step although they never switch during a trial. Fix: none in the circuit; the trim and ramp
-benches simulate as few cycles as the measurement allows (one threshold at mid code plus the measured trim voltage
-gives the untrimmed offset, and the settle wait is 6 cycles, over 9 filter time constants at slow).
+benches simulate as few cycles as the measurement allows (see "Run time" below; the settle wait is 6 cycles, over 9
+filter time constants at slow).
 
 **Timestep too small on the clock node.** Cause: the bench clock drove a few femtofarads of gate through 50 ohm.
 Fix: the bench clock has 100 ohm of source resistance and 50 fF of wire.
@@ -63,9 +63,39 @@ the latch nodes' full swing coupled straight onto it, and through it from one si
 Fix: 0.15 pF cap_cmim from ncasc and from the folding bias node nfold to vdd. The same bench then ran through
 (trim_range 27.7 mV at tt, schematic, run `signoff sim signoff/adc.toml trimrange --corner tt`).
 The fix did not hold at slow: in the first clean-clone `signoff run`, the trimrange bench at slow stopped the same
-way on ncasc, and 15 of the 80 trim samples stopped on the ibias node. This failure is still open.
+way on ncasc, and 15 of the 80 trim samples stopped on the ibias node. The cause given above was wrong; see the
+next entry.
+
+**Trim runs at slow stopped with 'timestep too small' at two fixed instants.** After the decoupling above, 8 of 40
+trim runs at slow still stopped (`signoff sim signoff/adc.toml trim --corner slow`). The node that ngspice names
+changes from run to run (ibias, ncasc, inp, the trim DAC's sel5_n) and none of them moves before the stop, but the
+instant does not: 0.3 ns or 22-23 ns after a falling clock edge, when the latch is released and when the restoring
+latch fires. A replayed failing run stopped at the same instant with trap, with reltol 5e-5 and with reltol 1e-3,
+and ran through with a tighter truncation check (trtol 1 or 3), a tighter chgtol, gmin 1e-10, or almost any small
+change to the circuit, so it is a numerical event of the simulator at those edges, not a circuit fault. Tried in
+the circuit: an RC filter between the bias pin and the mirror gates (kept, for the bias noise it keeps off the tails)
+and wire loads on the restoring latch's nets (kept, as estimates of real wiring); 4 and 5 of 40 runs still stopped.
+With trtol 3 in every run (a quarter more time steps), 1 of the first 9 runs at slow still stopped, at 0.3 ns
+after an edge. Fix, for the simulation only: the trim and trim range benches run once with the configuration's
+options and, only after a 'timestep too small' stop, again from the start with trtol 3 and then 1; each retry is
+printed in the run's log, and a run that stops three times, or fails any other way, fails. The cause in the
+simulator or the kit's models is not found.
 
 **Cascode headroom at slow is below the plan's figure.** The latch bench at slow prints cascode_vsd_min = 0.165 V
 (schematic) against the 0.26 V that the plan's headroom budget gave; the latch nodes sit at 0.35 V in reset and
 0.64 V after integration, and the folding node at 0.81 V. The pre-gain (21 at slow) and tau (0.56 ns) still meet
 their marks, so nothing was changed in this first cut; the margin is for the next pass on the comparator.
+
+## Run time
+
+**The project's CI did not finish within its two hours.** The trim bench took about 230 s a sample on a loaded
+8-core machine, 80 samples, 88 clock cycles each: a threshold search at mid code for the untrimmed offset (22
+cycles), the trim search (49) and a threshold search after trim (17). Fix: the untrimmed offset is the trimmed trip
+point plus the trim voltage of the chosen code (the correction pair moves the trip point one to one), the search
+after trim starts within +-2 mV, and a threshold search does not wait again for a code that has already settled:
+about 60 cycles and 130-170 s a sample. Tried and dropped: reltol 1e-3 took 2.4 times fewer iterations, but one
+sample's trim search ended on a code with no threshold within +-20 mV, so reltol stays 1e-4.
+
+**The logic bench failed in a clean clone.** Verilator could not write into build/logic/verilator. Cause: Verilator
+does not make a missing -Mdir path (checked with a one-line module), and a clean clone has no build/logic. Fix: the bench makes the folder first.
+
