@@ -31,6 +31,14 @@ def matches(path: Path, pattern: re.Pattern) -> list[tuple[str, ...]]:
     return found
 
 
+def finish(figure, axis, labels: tuple[str, str], title: str, path: Path) -> None:
+    axis.set_xlabel(labels[0])
+    axis.set_ylabel(labels[1])
+    axis.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def ramp(build: Path, out: Path) -> None:
     rows = matches(build / "spec" / "ramp" / "tt" / "command.log", CONVERSION)
     volts = [float(r[0]) for r in rows]
@@ -39,11 +47,8 @@ def ramp(build: Path, out: Path) -> None:
     axis.plot(volts, errors, "o-")
     axis.axhline(2, color="r", ls="--")
     axis.axhline(-2, color="r", ls="--")
-    axis.set_xlabel("differential input (V)")
-    axis.set_ylabel("code error (LSB)")
-    axis.set_title("Ramp codes from the best-fit line, tt, schematic")
-    figure.tight_layout()
-    figure.savefig(out / "ramp_error.png")
+    finish(figure, axis, ("differential input (V)", "code error (LSB)"),
+           "Ramp codes from the best-fit line, tt, schematic", out / "ramp_error.png")
 
 
 def trim_codes(build: Path, out: Path) -> None:
@@ -54,11 +59,8 @@ def trim_codes(build: Path, out: Path) -> None:
         sys.exit(f"plots: trim codes {codes} are not 0..63")
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
     axis.step(codes, trips, where="mid")
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("trip point (mV)")
-    axis.set_title("Comparator trip point against trim code, tt, schematic")
-    figure.tight_layout()
-    figure.savefig(out / "trim_codes.png")
+    finish(figure, axis, ("trim code", "trip point (mV)"),
+           "Comparator trip point against trim code, tt, schematic", out / "trim_codes.png")
 
 
 def trim_offsets(build: Path, out: Path) -> None:
