@@ -93,8 +93,8 @@ xwln ln vss cparasitic c=2f
 xwtail tail vss cparasitic c=1f
 xwoutp outp vss cparasitic c=2f
 xwoutn outn vss cparasitic c=2f
-* the restoring latch's own nets: with only minimum devices' capacitance on them, its firing about 22 ns after the
-* falling edge stopped 4 of 40 trim runs at slow with 'timestep too small'
+* the restoring latch's own nets: estimated wiring on nets that had only minimum devices' capacitance (added while
+* chasing 'timestep too small' stops when this latch fires; they did not remove those stops)
 xwrs rs vss cparasitic c=0.5f
 xwra ra vss cparasitic c=0.5f
 xwrb rb vss cparasitic c=0.5f

@@ -33,9 +33,10 @@ sections 3-5).
 
 ## Results
 
-Figures of one `signoff run signoff/adc.toml` (through `make test`) on a clean clone on 2026-12-22, all on the
-schematic (no layout is drawn or extracted yet); doc/datasheet.md has more. That run ended SIGNOFF FAIL only
-because the trim_offset row's reason was not yet in signoff/pending; it stands there now (below).
+Figures of `signoff run signoff/adc.toml` (through `make test`) on a clean clone, twice on 2026-12-22 with the
+same figures (fixed seeds), all on the schematic (no layout is drawn or extracted yet); doc/datasheet.md has more.
+The first run ended SIGNOFF FAIL only because the trim_offset row's reason was not yet in signoff/pending; the
+second, with that row, ended SIGNOFF OPEN.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -50,8 +51,8 @@ because the trim_offset row's reason was not yet in signoff/pending; it stands t
 
 trim_offset stays open: 10 of its 80 runs stopped with ngspice's 'timestep too small' at a latch clock edge and
 were run again by the bench with a tighter truncation check, and signoff voids a run whose output reports such a
-stop; the range above is of all 80 completed runs. The planted fault trim_string_bends (bends added to the trim string's outer
-resistors without shortening them, which halves the trim window) is caught by the trim_range row.
+stop; the range above is of all 80 completed runs. The planted fault trim_string_bends (bends added to the trim
+string's outer resistors without shortening them, which halves the trim window) is caught by the trim_range row.
 
 ## Commands
 
@@ -61,8 +62,8 @@ and pytest from PyPI):
     make convert    # the main job: one whole conversion run at the typical corner (power-up, trim, 16-sample ramp)
     make test       # the tests: pytest, then `signoff run` on every configuration in signoff/
 
-`.ci/run` runs `make test` and passes with an empty HOME. The whole run took 58 minutes on 8 cores; the
-whole-circuit ramp at each corner (about 55 minutes) is the longest part.
+`.ci/run` runs `make test` and passes with an empty HOME. The two whole runs took 58 and 60 minutes on 8
+cores; the whole-circuit ramp at each corner (about 55 minutes) is the longest part.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). Its last line is
 the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed, with

@@ -63,8 +63,8 @@ the latch nodes' full swing coupled straight onto it, and through it from one si
 Fix: 0.15 pF cap_cmim from ncasc and from the folding bias node nfold to vdd. The same bench then ran through
 (trim_range 27.7 mV at tt, schematic, run `signoff sim signoff/adc.toml trimrange --corner tt`).
 The fix did not hold at slow: in the first clean-clone `signoff run`, the trimrange bench at slow stopped the same
-way on ncasc, and 15 of the 80 trim samples stopped on the ibias node. The cause given above was wrong; see the
-next entry.
+way on ncasc, and 15 of the 80 trim samples stopped on the ibias node. The cause given above is not borne out; see
+the next entry.
 
 **Trim runs at slow stopped with 'timestep too small' at two fixed instants.** After the decoupling above, 8 of 40
 trim runs at slow still stopped (`signoff sim signoff/adc.toml trim --corner slow`). The node that ngspice names
@@ -97,5 +97,6 @@ about 60 cycles and 130-170 s a sample. Tried and dropped: reltol 1e-3 took 2.4 
 sample's trim search ended on a code with no threshold within +-20 mV, so reltol stays 1e-4.
 
 **The logic bench failed in a clean clone.** Verilator could not write into build/logic/verilator. Cause: Verilator
-does not make a missing -Mdir path (checked with a one-line module), and a clean clone has no build/logic. Fix: the bench makes the folder first.
+does not make a missing -Mdir path (checked with a one-line module), and a clean clone has no build/logic.
+Fix: the bench makes the folder first.
 
