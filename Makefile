@@ -21,9 +21,25 @@ setup:
 	bash scripts/setup.sh
 
 # the main job: one whole conversion run at the typical corner
-convert: setup rtl
+convert: setup rtl layout
 	signoff sim signoff/adc.toml ramp --corner tt
 
-test: setup rtl
+test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+# drawn comparator
+PDK_ROOT ?= /opt/pdk
+
+.PHONY: layout
+
+layout:
+	rm -f build/layout/comparator.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator.py
+	test -f build/layout/comparator.gds
+
+# each block's shortest bench at the crossings of the specification's ranges, once, outside CI
+.PHONY: crossings
+
+crossings: setup rtl layout
+	signoff sim crossings/crossings.toml latch noise trimrange hold sampling stress --out build/crossings -j 4

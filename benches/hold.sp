@@ -1,4 +1,4 @@
-top-plate hold: leakage into a cdac top plate held near 0 V for one bit cycle and near vcm for nine
+top-plate hold: leakage into a cdac top plate held near 0 V or near 1 V for one bit cycle and near vcm for nine
 
 * the top plate is held by a source instead of floating: on a floating node tied to 512 cap_cmim units ngspice
 * drifts by tens of uV with the time step, while the source current is the leakage itself.
@@ -19,53 +19,76 @@ rsource pin_source vin 1k
 vs_in s_in 0 0
 vs_top s_top 0 0
 
-* top plate at 0 V (full-scale input, mid state) for two periods, then 1 mV below vcm
-vtop top 0 pwl(0 0 {2*period} 0 {2*period+1n} 0.499)
+* top plate after the msb trial of a full-scale input: at 0 V, where the nmos switch leaks, for two periods;
+* at 1 V, where the pmos switch leaks, for two; then 1 mV below vcm
+vtop top 0 pwl(0 0 {2*period} 0 {2*period+1n} 1 {4*period} 1 {4*period+1n} 0.499)
 
 * lower halves and b0 rise 100 ns later: their charge gives the dac capacitance
-vlower lower_source 0 pwl(0 0 {2*period+100n} 0 {2*period+101n} {vdd})
+vlower lower_source 0 pwl(0 0 {4*period+100n} 0 {4*period+101n} {vdd})
 rlower lower_source lower 1k
 vhigh high 0 {vdd}
 
 xboot vin bus s_in vdd 0 bootswitch
 xdac top bus vcm s_in s_top high lower high lower high lower high lower high lower high lower high lower high lower lower vref vdd 0 cdac
 
-* comparator input pair gate, w*l = 8 um2, source near 0.25 V
-vtail tail 0 0.25
-xload tail top tail 0 sg13_lv_nmos w=8u l=1u
+* comparator input pair as in the preamp, the other gate on the other plate, drains near the folding nodes:
+* the tail follows the higher gate, so a gate at 1 V sees about 0.4 V to its channel, not 0.75 V
+bother other 0 v=1-v(top)
+vfold fold 0 {vdd-0.25}
+itail tail 0 6u
+xinp fold top tail 0 sg13_lv_nmos w=16u l=0.5u ng=4
+xinn fold other tail 0 sg13_lv_nmos w=16u l=0.5u ng=4
 
 .save i(vtop) v(vref)
 
 .control
-tran 1n 2.0834u
+tran 1n 2.9167u
 
 * leakage into the top plate, positive when it charges the plate up
-let low_from = 0.5*416.67n
-let low_to = 2*416.67n - 5n
-let high_from = 3*416.67n
-let high_to = 5*416.67n - 5n
-meas tran ilow avg i(vtop) from=$&low_from to=$&low_to
-meas tran ihigh avg i(vtop) from=$&high_from to=$&high_to
+let zero_from = 0.5*416.67n
+let zero_to = 2*416.67n - 5n
+let one_from = 2.5*416.67n
+let one_to = 4*416.67n - 5n
+let mid_from = 5*416.67n
+let mid_to = 7*416.67n - 5n
+meas tran izero avg i(vtop) from=$&zero_from to=$&zero_to
+meas tran ione avg i(vtop) from=$&one_from to=$&one_to
+meas tran imid avg i(vtop) from=$&mid_from to=$&mid_to
 
 * charge of the lower halves and b0, 256 of 512 units, stepped by vref
-let step_from = 2*416.67n + 90n
-let step_to = 2*416.67n + 300n
+let step_from = 4*416.67n + 90n
+let step_to = 4*416.67n + 300n
 meas tran charge integ i(vtop) from=$&step_from to=$&step_to
 meas tran vrefv find v(vref) at=$&step_to
 let cdac = abs(charge)*512/256/vrefv
 
-let leaked = ilow*416.67n + ihigh*9*416.67n
-let droop = leaked/cdac
-let droop_lsb = abs(droop)/1.953e-3
-let ilow_na = ilow*1e9
-let ihigh_na = ihigh*1e9
+* one period at either rail, then nine near vcm
+let droop_low = (izero*416.67n + imid*9*416.67n)/cdac
+let droop_high = (ione*416.67n + imid*9*416.67n)/cdac
+let droop_low_lsb = abs(droop_low)/1.953e-3
+let droop_high_lsb = abs(droop_high)/1.953e-3
+let droop_lsb = droop_low_lsb
+if droop_high_lsb > droop_low_lsb
+  let droop_lsb = droop_high_lsb
+end
+* a full-scale input puts one plate low and the other high: their droops add in the difference
+let droop_pair_lsb = abs(droop_low - droop_high)/1.953e-3
+let izero_na = izero*1e9
+let ione_na = ione*1e9
+let imid_na = imid*1e9
 let cdac_pf = cdac*1e12
-let droop_uv = droop*1e6
-echo "leak_low_na = $&ilow_na"
-echo "leak_high_na = $&ihigh_na"
+let droop_low_uv = droop_low*1e6
+let droop_high_uv = droop_high*1e6
+echo "leak_low_na = $&izero_na"
+echo "leak_one_na = $&ione_na"
+echo "leak_mid_na = $&imid_na"
 echo "cdac_pf = $&cdac_pf"
-echo "droop_uv = $&droop_uv"
+echo "droop_low_uv = $&droop_low_uv"
+echo "droop_high_uv = $&droop_high_uv"
+echo "droop_low_lsb = $&droop_low_lsb"
+echo "droop_high_lsb = $&droop_high_lsb"
 echo "droop_lsb = $&droop_lsb"
+echo "droop_pair_lsb = $&droop_pair_lsb"
 .endc
 
 .end

@@ -13,12 +13,19 @@ FULL_SCALE = 0.985
 # vcm's decoupling charges with tau of about 2 us after power-up
 RESET_CYCLES = 24
 TRIM_START = 28
-# six bit trials and one neighbour, each a settle wait and one decision
-TRIM_CYCLES = 7 * (trim.SETTLE_CYCLES + trim.SIMULATION_COUNT) + trim.SETTLE_CYCLES
-# the first conversion after test mode samples the flat start, the other fifteen the ramp
-RAMP_START = TRIM_START + TRIM_CYCLES + 6
+# the code on the trim pins from power-up
+START_CODE = 32
+# the ramp starts this long after test mode is left, so the first conversion samples the flat start and
+# the other fifteen the ramp; the last code is read half a cycle before the stop
+RAMP_DELAY = 5.75
 RAMP_CYCLES = (CONVERSIONS - 1) * 12
-STOP = RAMP_START + RAMP_CYCLES + 12
+STOP_AFTER_RAMP = 10
+# no decision here is resolved to microvolts: at 1e-3 the top plates move by at most 9 uV and the run takes
+# half the time
+RELTOL = 1e-3
+# latch nodes, read twice in the integration window to choose between the last two trim codes
+LATCH_P, LATCH_N = "xadc.xcomparator.lp", "xadc.xcomparator.ln"
+INTEGRATION_PROBES = (1.0e-9, 2.5e-9)
 
 LOGIC_IN = ["clk", "rst_n", "tm", "cmp"]
 CONTROL = [f"ctl{bit}" for bit in range(33, -1, -1)]
@@ -30,10 +37,23 @@ def digital(names: list[str]) -> str:
     return " ".join(f"d_{name}" for name in names)
 
 
+class Tester(ClockedTester):
+    """Waits only for what is left of a code's settle time, so the code standing since power-up needs none."""
+
+    def wait(self, cycles: int) -> None:
+        self.advance(max(0, cycles - (self.cycle - self.changed)))
+
+
+def ramp_input(time: np.ndarray, start: float) -> np.ndarray:
+    """vinp - vinn of the ramp that starts at start."""
+    share = np.clip((time - start) / (RAMP_CYCLES * PERIOD), 0.0, 1.0)
+    return -FULL_SCALE + 2 * FULL_SCALE * share
+
+
 def body(vdd: float) -> list[str]:
-    start = RAMP_START * PERIOD
-    stop = (RAMP_START + RAMP_CYCLES) * PERIOD
-    ramp = f"pwl(0 {{v0}} {start:.6e} {{v0}} {stop:.6e} {{v1}})"
+    # the ramp starts at v(ramp_start) in seconds, set once test mode is left
+    share = f"min(max((time-v(ramp_start))/{RAMP_CYCLES * PERIOD:.6e},0),1)"
+    level = f"({-FULL_SCALE}+{2 * FULL_SCALE}*{share})"
     outputs = " ".join(LOGIC_OUT)
     return [
         # power-up from zero, so the bootstrap capacitors start empty
@@ -42,16 +62,16 @@ def body(vdd: float) -> list[str]:
         "vref vref 0 pwl(0 0 100n {vref})",
         "ibias vdd ibias {ibias}",
         *clock_lines(),
-        *trim_lines(),
+        *trim_lines(START_CODE),
         "vreset rst_n_source 0 dc 0",
         "rreset rst_n_source rst_n 1k",
         f"vtest tm_source 0 dc {vdd}",
         "rtest tm_source tm 1k",
 
         # full-scale ramp through 1 kohm on each pin, common mode 0.5 V
-        f".param vcm_in=0.5 v0={-FULL_SCALE} v1={FULL_SCALE}",
-        "vinp vinp_source 0 " + ramp.replace("{v0}", "{vcm_in+v0/2}").replace("{v1}", "{vcm_in+v1/2}"),
-        "vinn vinn_source 0 " + ramp.replace("{v0}", "{vcm_in-v0/2}").replace("{v1}", "{vcm_in-v1/2}"),
+        "vramp ramp_start 0 dc 1",
+        f"binp vinp_source 0 v=0.5+{level}/2",
+        f"binn vinn_source 0 v=0.5-{level}/2",
         "rinp vinp_source vinp 1k",
         "rinn vinn_source vinn 1k",
         "cinp vinp 0 2p",
@@ -68,8 +88,9 @@ def body(vdd: float) -> list[str]:
         "xadc vinp vinn vref ibias clk s_in s_top cen " + " ".join(CONTROL)
         + " trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd vss sar10_analog",
 
-        ".save v(cmp) v(s_top) v(valid) " + " ".join(f"v({name})" for name in DOUT)
-        + " v(vinp_source) v(vinn_source) i(vdd) i(vref) v(xadc.topp) v(xadc.topn)",
+        ".save v(cmp) v(s_top) v(valid) " + " ".join(f"v({name})" for name in DOUT) + " i(vdd) i(vref)"
+        + f" v({LATCH_P}) v({LATCH_N})",
+        f".option reltol={RELTOL:g}",
         ".tran 20n 1m uic",
     ]
 
@@ -97,24 +118,41 @@ def main() -> int:
     analog = Path("blocks/sar10_analog.spice").resolve()
     session, env = open_session("ramp", [f".include {analog}"] + body(vdd))
     try:
-        tester = ClockedTester(session, vdd, "cmp")
+        tester = Tester(session, vdd, "cmp")
+        tester.code = START_CODE
 
         # power-up in reset charges the bootstrap capacitors, then test mode
         tester.advance(RESET_CYCLES)
         session.alter("vreset", vdd)
         tester.advance(TRIM_START - RESET_CYCLES)
-        result = trim.search(tester, count=trim.SIMULATION_COUNT)
-        tester.advance(TRIM_START + TRIM_CYCLES - tester.cycle)
+
+        def residual(code: int) -> float:
+            # the rise of the latch nodes' difference during integration is the residual offset times one gain for
+            # both candidates, so the nearer code shows the smaller one; taking a rise leaves out what the reset
+            # switch leaves on the nodes when it opens
+            tester.settle()
+            tester.advance(1)
+            falling = (tester.cycle - 0.5) * PERIOD
+            difference = [
+                session.value_at(f"v({LATCH_N})", falling + probe) - session.value_at(f"v({LATCH_P})", falling + probe)
+                for probe in INTEGRATION_PROBES
+            ]
+            return difference[1] - difference[0]
+
+        result = trim.search(tester, count=trim.SIMULATION_COUNT, trip_point=residual)
+        tester.settle()
 
         # leave test mode a quarter cycle after an edge, away from the logic's clock
         released = (tester.cycle + 0.25) * PERIOD
+        ramp_start = released + RAMP_DELAY * PERIOD
+        ramp_stop = ramp_start + RAMP_CYCLES * PERIOD
         session.run_until(released)
         session.alter("vtest", 0.0)
-        session.run_until(STOP * PERIOD)
+        session.alter("vramp", ramp_start)
+        session.run_until(ramp_stop + STOP_AFTER_RAMP * PERIOD)
 
         table = folder / "ramp.data"
-        names = ["v(s_top)", "v(valid)", *[f"v({name})" for name in DOUT],
-                 "v(vinp_source)", "v(vinn_source)", "i(vdd)", "i(vref)"]
+        names = ["v(s_top)", "v(valid)", *[f"v({name})" for name in DOUT], "i(vdd)", "i(vref)"]
         session.command(f"wrdata {table.name} " + " ".join(names))
     finally:
         session.close()
@@ -124,13 +162,11 @@ def main() -> int:
         raise SimulationError(f"{table} has shape {data.shape}, expected {2 * len(names)} columns")
     time = data[:, 0]
     column = {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
-    differential = column["v(vinp_source)"] - column["v(vinn_source)"]
 
     samples = crossings(time, column["v(s_top)"], vdd / 2, rising=False)
     strobes = crossings(time, column["v(valid)"], vdd / 2, rising=True)
     # every conversion after test mode counts, the first one sampled on the flat start of the ramp
     inputs, codes = [], []
-    ramp_start, ramp_stop = RAMP_START * PERIOD, (RAMP_START + RAMP_CYCLES) * PERIOD
     for strobe in strobes:
         earlier = samples[samples < strobe]
         if not earlier.size or earlier[-1] < released:
@@ -138,7 +174,7 @@ def main() -> int:
         instant = strobe + PERIOD / 2
         bits = [int(np.interp(instant, time, column[f"v({name})"]) > vdd / 2) for name in DOUT]
         codes.append(int("".join(map(str, bits)), 2))
-        inputs.append(float(np.interp(earlier[-1], time, differential)))
+        inputs.append(float(ramp_input(earlier[-1], ramp_start)))
     if len(codes) < CONVERSIONS:
         raise SimulationError(f"only {len(codes)} conversions on the ramp, expected {CONVERSIONS}")
     inputs, codes = inputs[:CONVERSIONS], codes[:CONVERSIONS]
@@ -152,6 +188,7 @@ def main() -> int:
     for index, (volts, code) in enumerate(zip(inputs, codes)):
         print(f"# conversion {index}: input {volts:+.5f} V, code {code}, error {fit.errors_lsb[index]:+.3f} LSB")
     print(f"trim_code = {result.code}")
+    print(f"trim_in_reach = {int(result.in_reach)}")
     print(f"ramp_err_lsb = {fit.max_error_lsb:.4f}")
     print(f"gain_err_pct = {fit.gain_error_pct:.4f}")
     print(f"offset_err_lsb = {fit.offset_error_lsb:.4f}")

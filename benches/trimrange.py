@@ -21,7 +21,8 @@ def trim_voltages(session, vdd: float) -> np.ndarray:
 
 def end_thresholds(trtol: float | None) -> tuple[dict[int, float], dict]:
     """Trip points at both ends and the middle two codes, from one transient."""
-    session, env = open_session("trimrange", comparator_body(trtol))
+    name = "trimrange" if trtol is None else f"trimrange_trtol{trtol:g}"
+    session, env = open_session(name, comparator_body(trtol))
     try:
         bench = OffsetBench(session, float(env["SIGNOFF_VDD"]), "outp")
         return {code: bench.threshold(code, 0.04) for code in (0, 31, 32, 63)}, env

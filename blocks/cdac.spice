@@ -1,42 +1,18 @@
-.subckt cdac_unit top bottom
-* 2 x 2 um, 6.3 fF, sigma 0.5 %
-xc top bottom cap_cmim w=2u l=2u
-.ends cdac_unit
+.subckt cdac_topswitch top vcm s_top vdd vss
 
-.subckt cdac_2 top bottom
-x1 top bottom cdac_unit
-x2 top bottom cdac_unit
-.ends cdac_2
+* gate buffers, minimum size
+xn1 top_b s_top vss vss sg13_lv_nmos w=0.15u l=0.13u
+xp1 top_b s_top vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn2 top_on top_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp2 top_on top_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-.subckt cdac_4 top bottom
-x1 top bottom cdac_2
-x2 top bottom cdac_2
-.ends cdac_4
-
-.subckt cdac_8 top bottom
-x1 top bottom cdac_4
-x2 top bottom cdac_4
-.ends cdac_8
-
-.subckt cdac_16 top bottom
-x1 top bottom cdac_8
-x2 top bottom cdac_8
-.ends cdac_16
-
-.subckt cdac_32 top bottom
-x1 top bottom cdac_16
-x2 top bottom cdac_16
-.ends cdac_32
-
-.subckt cdac_64 top bottom
-x1 top bottom cdac_32
-x2 top bottom cdac_32
-.ends cdac_64
-
-.subckt cdac_128 top bottom
-x1 top bottom cdac_64
-x2 top bottom cdac_64
-.ends cdac_128
+* switches
+* minimum length leaks least: 0.77 nA at fast 70 C with the plate at 0 V, 32 kohm at slow near vcm
+xtop top top_on vcm vss sg13_lv_nmos w=1.2u l=0.13u
+* the pmos pulls a plate that jumped above vcm back at the start of tracking, where the nmos has only 0.58 V
+* of gate drive at slow; off with its gate at vdd it leaks only through its junctions
+xtopp top top_b vcm vdd sg13_lv_pmos w=8u l=0.13u
+.ends cdac_topswitch
 
 .subckt cdac top bus vcm s_in s_top b8u b8l b7u b7l b6u b6l b5u b5l b4u b4l b3u b3l b2u b2l b1u b1l b0 vref vdd vss
 
@@ -45,10 +21,6 @@ xn1 in_b s_in vss vss sg13_lv_nmos w=0.3u l=0.13u
 xp1 in_b s_in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xn2 in_buf in_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xp2 in_buf in_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn3 top_b s_top vss vss sg13_lv_nmos w=0.15u l=0.13u
-xp3 top_b s_top vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xn4 top_on top_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xp4 top_on top_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * non-overlap
 * track = nor(in_b, enable_late) closes the input switches only after the drivers are off,
@@ -93,18 +65,18 @@ xnenable4 enable_late enable_d3 vss vss sg13_lv_nmos w=0.15u l=2u
 xpenable4 enable_late enable_d3 vdd vdd sg13_lv_pmos w=0.3u l=2u
 
 * top plate switch to vcm
-* minimum length leaks least: 0.77 nA at fast 70 C with the plate at 0 V, 32 kohm at slow near vcm
-xtop top top_on vcm vss sg13_lv_nmos w=1.2u l=0.13u
-* the pmos pulls a plate that jumped above vcm back at the start of tracking, where the nmos has only 0.58 V
-* of gate drive at slow; off with its gate at vdd it leaks only through its junctions
-xtopp top top_b vcm vdd sg13_lv_pmos w=8u l=0.13u
+xtopswitch top vcm s_top vdd vss cdac_topswitch
+
+* capacitors: n units of 2 x 2 um (6.3 fF, sigma 0.5 %) are one cap_cmim of area 4n and perimeter 8n um,
+* so the same capacitance and mismatch; about 1 um wide, under the kit's 1.14 um minimum, it stands for the
+* n drawn units
 
 * bottom plates
 * each has a transmission gate to bus (l = 0.5 um, width by weight, so every plate tracks with about 2 ns
 * at slow mid-rail) and a clocked inverter from vref and vss (width by weight, under 3 ns at slow)
 
 * 8u, 128 units: tg 3.8 kohm at slow mid-rail, driver 2 and 1 um
-x8u top plate8u cdac_128
+x8u top plate8u cap_cmim w=1.00196u l=510.9980u
 xns8u plate8u pass bus vss sg13_lv_nmos w=4u l=0.5u
 xps8u plate8u pass_b bus vdd sg13_lv_pmos w=4u l=0.5u
 xnb8u b8u_b b8u vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -115,7 +87,7 @@ xne8u plate8u enable down8u vss sg13_lv_nmos w=1u l=0.13u
 xnd8u down8u b8u_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * 8l, 128 units: tg 3.8 kohm at slow mid-rail, driver 2 and 1 um
-x8l top plate8l cdac_128
+x8l top plate8l cap_cmim w=1.00196u l=510.9980u
 xns8l plate8l pass bus vss sg13_lv_nmos w=4u l=0.5u
 xps8l plate8l pass_b bus vdd sg13_lv_pmos w=4u l=0.5u
 xnb8l b8l_b b8l vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -126,7 +98,7 @@ xne8l plate8l enable down8l vss sg13_lv_nmos w=1u l=0.13u
 xnd8l down8l b8l_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * 7u, 64 units: tg and driver half the msb half's
-x7u top plate7u cdac_64
+x7u top plate7u cap_cmim w=1.00394u l=254.9961u
 xns7u plate7u pass bus vss sg13_lv_nmos w=2u l=0.5u
 xps7u plate7u pass_b bus vdd sg13_lv_pmos w=2u l=0.5u
 xnb7u b7u_b b7u vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -137,7 +109,7 @@ xne7u plate7u enable down7u vss sg13_lv_nmos w=0.5u l=0.13u
 xnd7u down7u b7u_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * 7l, 64 units: tg and driver half the msb half's
-x7l top plate7l cdac_64
+x7l top plate7l cap_cmim w=1.00394u l=254.9961u
 xns7l plate7l pass bus vss sg13_lv_nmos w=2u l=0.5u
 xps7l plate7l pass_b bus vdd sg13_lv_pmos w=2u l=0.5u
 xnb7l b7l_b b7l vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -148,7 +120,7 @@ xne7l plate7l enable down7l vss sg13_lv_nmos w=0.5u l=0.13u
 xnd7l down7l b7l_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * 6u, 32 units: a quarter
-x6u top plate6u cdac_32
+x6u top plate6u cap_cmim w=1.00794u l=126.9921u
 xns6u plate6u pass bus vss sg13_lv_nmos w=1u l=0.5u
 xps6u plate6u pass_b bus vdd sg13_lv_pmos w=1u l=0.5u
 xnb6u b6u_b b6u vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -159,7 +131,7 @@ xne6u plate6u enable down6u vss sg13_lv_nmos w=0.3u l=0.13u
 xnd6u down6u b6u_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * 6l, 32 units: a quarter
-x6l top plate6l cdac_32
+x6l top plate6l cap_cmim w=1.00794u l=126.9921u
 xns6l plate6l pass bus vss sg13_lv_nmos w=1u l=0.5u
 xps6l plate6l pass_b bus vdd sg13_lv_pmos w=1u l=0.5u
 xnb6l b6l_b b6l vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -170,7 +142,7 @@ xne6l plate6l enable down6l vss sg13_lv_nmos w=0.3u l=0.13u
 xnd6l down6l b6l_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * 5u, 16 units: an eighth, nmos driver at minimum
-x5u top plate5u cdac_16
+x5u top plate5u cap_cmim w=1.01613u l=62.9839u
 xns5u plate5u pass bus vss sg13_lv_nmos w=0.5u l=0.5u
 xps5u plate5u pass_b bus vdd sg13_lv_pmos w=0.5u l=0.5u
 xnb5u b5u_b b5u vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -181,7 +153,7 @@ xne5u plate5u enable down5u vss sg13_lv_nmos w=0.15u l=0.13u
 xnd5u down5u b5u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * 5l, 16 units: an eighth, nmos driver at minimum
-x5l top plate5l cdac_16
+x5l top plate5l cap_cmim w=1.01613u l=62.9839u
 xns5l plate5l pass bus vss sg13_lv_nmos w=0.5u l=0.5u
 xps5l plate5l pass_b bus vdd sg13_lv_pmos w=0.5u l=0.5u
 xnb5l b5l_b b5l vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -192,7 +164,7 @@ xne5l plate5l enable down5l vss sg13_lv_nmos w=0.15u l=0.13u
 xnd5l down5l b5l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * 4u, 8 units: tg 0.3 um, drivers at minimum
-x4u top plate4u cdac_8
+x4u top plate4u cap_cmim w=1.03337u l=30.9666u
 xns4u plate4u pass bus vss sg13_lv_nmos w=0.3u l=0.5u
 xps4u plate4u pass_b bus vdd sg13_lv_pmos w=0.3u l=0.5u
 xnb4u b4u_b b4u vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -203,7 +175,7 @@ xne4u plate4u enable down4u vss sg13_lv_nmos w=0.15u l=0.13u
 xnd4u down4u b4u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * 4l, 8 units: tg 0.3 um, drivers at minimum
-x4l top plate4l cdac_8
+x4l top plate4l cap_cmim w=1.03337u l=30.9666u
 xns4l plate4l pass bus vss sg13_lv_nmos w=0.3u l=0.5u
 xps4l plate4l pass_b bus vdd sg13_lv_pmos w=0.3u l=0.5u
 xnb4l b4l_b b4l vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -214,7 +186,7 @@ xne4l plate4l enable down4l vss sg13_lv_nmos w=0.15u l=0.13u
 xnd4l down4l b4l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * 3u, 4 units: minimum devices
-x3u top plate3u cdac_4
+x3u top plate3u cap_cmim w=1.07180u l=14.9282u
 xns3u plate3u pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps3u plate3u pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
 xnb3u b3u_b b3u vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -225,7 +197,7 @@ xne3u plate3u enable down3u vss sg13_lv_nmos w=0.15u l=0.13u
 xnd3u down3u b3u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * 3l, 4 units: minimum devices
-x3l top plate3l cdac_4
+x3l top plate3l cap_cmim w=1.07180u l=14.9282u
 xns3l plate3l pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps3l plate3l pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
 xnb3l b3l_b b3l vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -236,7 +208,7 @@ xne3l plate3l enable down3l vss sg13_lv_nmos w=0.15u l=0.13u
 xnd3l down3l b3l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * 2u, 2 units: minimum devices
-x2u top plate2u cdac_2
+x2u top plate2u cap_cmim w=1.17157u l=6.8284u
 xns2u plate2u pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps2u plate2u pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
 xnb2u b2u_b b2u vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -247,7 +219,7 @@ xne2u plate2u enable down2u vss sg13_lv_nmos w=0.15u l=0.13u
 xnd2u down2u b2u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * 2l, 2 units: minimum devices
-x2l top plate2l cdac_2
+x2l top plate2l cap_cmim w=1.17157u l=6.8284u
 xns2l plate2l pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps2l plate2l pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
 xnb2l b2l_b b2l vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -258,7 +230,7 @@ xne2l plate2l enable down2l vss sg13_lv_nmos w=0.15u l=0.13u
 xnd2l down2l b2l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * 1u, 1 unit: minimum devices
-x1u top plate1u cdac_unit
+x1u top plate1u cap_cmim w=2u l=2u
 xns1u plate1u pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps1u plate1u pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
 xnb1u b1u_b b1u vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -269,7 +241,7 @@ xne1u plate1u enable down1u vss sg13_lv_nmos w=0.15u l=0.13u
 xnd1u down1u b1u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * 1l, 1 unit: minimum devices
-x1l top plate1l cdac_unit
+x1l top plate1l cap_cmim w=2u l=2u
 xns1l plate1l pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps1l plate1l pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
 xnb1l b1l_b b1l vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -280,7 +252,7 @@ xne1l plate1l enable down1l vss sg13_lv_nmos w=0.15u l=0.13u
 xnd1l down1l b1l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * 0, 1 unit: minimum devices
-x0 top plate0 cdac_unit
+x0 top plate0 cap_cmim w=2u l=2u
 xns0 plate0 pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps0 plate0 pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
 xnb0 b0_b b0 vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -291,7 +263,7 @@ xne0 plate0 enable down0 vss sg13_lv_nmos w=0.15u l=0.13u
 xnd0 down0 b0_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * dummy unit, on bus while tracking and at vss while converting
-xd top plate_dummy cdac_unit
+xd top plate_dummy cap_cmim w=2u l=2u
 xnsd plate_dummy pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xpsd plate_dummy pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
 xned plate_dummy enable vss vss sg13_lv_nmos w=0.15u l=0.13u

@@ -47,10 +47,4 @@ xclampn vdd vdd sn vss sg13_lv_nmos w=0.5u l=4u
 * summing-node filter
 xcsump sp vdd cap_cmim w=14u l=14u  ; 0.3 pF puts the summing pole near 25 MHz, below the integration window's bandwidth
 xcsumn sn vdd cap_cmim w=14u l=14u
-
-* wire loads
-xwsp sp vss cparasitic c=2f
-xwsn sn vss cparasitic c=2f
-xwtaili taili vss cparasitic c=1f
-xwtailc tailc vss cparasitic c=1f
 .ends preamp

@@ -97,3 +97,137 @@ part is not built yet, the row says so and the part stands in ``signoff/pending`
      - Degrades reliability
      - The gate rises over three bus time constants or more.
      - ``stress`` deck at fast prints ``max_vterm_v``.
+
+Review of the first circuit
+---------------------------
+
+The first circuit on the schematic was reviewed as netlists and benches, with runs at single corners, at two
+crossings, with extra wire on chosen nodes and on windows of the whole-circuit transient. Each finding below has
+its failing case, severity, fix and covering test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - CI took 58-60 min on 8 cores and the whole-circuit ramp 42 min of CPU at tt; device evaluation follows the
+       PSP count, and the trim DAC's 64:1 tree held 252 of the macro's ~780 devices.
+     - Breaks CI
+     - The trim DAC's 64:1 tree became two 8:1 trees (vtrp on coarse taps eight steps apart, vtrn on fine taps one step apart): 80 PSP devices in place of 300. Each binary weight of the capacitor DAC is one cap_cmim of its units' area and perimeter. The whole-circuit ramp runs at reltol 1e-3, saves fewer nodes and skips idle cycles.
+     - Each bench's CPU time from the CI run, in the README. The ramp's 16 codes at tt were the same before and after these changes with the same comparator. The ramp remains above its 12 min aim (see Design failures, Run time).
+   * - C2
+     - 10 of 80 trim runs and one whole-circuit window stopped with 'timestep too small' at latch release or when
+       the restoring latch fired; the NAND RS latch started balanced, and the latch's reset and tail switches moved
+       together.
+     - Breaks the check of a binding row
+     - The reset switch opens only once the tail is off (reset = tailon AND window). The RS latch is of NOR gates, set and reset by the restoring latch's outputs, which are never both high, and forced by cen low, so no run starts it balanced. Three screens of 40 samples were recorded (Design failures, Comparator); stops remain at fast, so the trim benches keep a retry with a tighter truncation check and trim_offset stands in signoff/pending with a reason that starts with 'tool:'.
+     - ``trim`` at slow and fast, 40 samples each, and ``trimrange``: every stop is printed, and signoff voids the run.
+   * - C3
+     - The integration window had no bound: at slow the latch nodes ended 0.097 V below the summing node, and 2 fF
+       on the delay nodes stretched the window 34 %.
+     - Degrades margin, can break the function once extracted
+     - The integration ends when the latch nodes' common mode discharges the window node through a 0.3/1.5 um sense pair; the tail turns on and reset stays open.
+     - ``latch`` prints ``integration_ns`` and ``cascode_vsd_min``, the smaller headroom of the two sides over the window for inputs of 1, 10 and 100 mV, at every corner; ``make crossings`` at the crossings (doc/crossings.md).
+   * - C4
+     - The noise estimate used the formula pre-gain (23.5) where the transient showed 9.2 at ss 1.08 V 70 C:
+       0.259 mV printed against about 0.40 mV re-weighted.
+     - Can hide a break of comparator_noise
+     - The noise estimate uses the pre-gain that the transient measures and fails when it differs from gm T/C_L by more than 15 %.
+     - ``noise`` bench; ``tests/test_noise.py`` (ratios of 0.84 and 1.16 fail, 0.86 and 1.14 pass).
+   * - C5
+     - tau grows 0.025-0.030 ns for each fF on a latch node; 6 fF more took it from 0.57 to 0.72 ns at slow.
+     - Degrades margin of latch_tau once extracted
+     - A small PMOS regeneration-help pair, switched on after integration. The drawn latch nodes are mirror-symmetric, 7.9 fF each on the extraction, over the 5 fF aim (Design failures, Layout).
+     - ``latch`` on the extracted comparator in both configurations (rows latch_tau).
+   * - C6
+     - The comparator benches fed the inputs from an ideal source through 2 kohm, replaced the trim DAC by an ideal
+       source, left the outputs unloaded, read the cascode headroom on one side and kickback over 21 ns.
+     - Binding rows judged on stand-ins
+     - The trim, trimrange, latch and noise benches feed each comparator input from a 3.2 pF top plate held at vcm by its own top-plate switch (cdac_topswitch), with the trim DAC's vcm, vtrp and vtrn, and 5 fF of wire and a logic input on each output. A stimulus is a source in series at the switch's far side; trip points are the plate difference when the clock fell. Kickback is taken on floating plates over a whole cycle.
+     - ``trim``, ``trimrange``, ``latch`` and ``noise`` benches.
+   * - C7
+     - A noiseless trim kept the lower of two tied codes, so every residual lay in [0, one step); the middle step,
+       made of two shorter halves, was 0.938 mV at fast.
+     - The datasheet misstates a tested part; margin of trim_offset
+     - In simulation the procedure keeps the candidate whose trip point is nearer zero (what a tester's count
+       picks on average); every step of the trim DAC is built the same way.
+     - ``tests/test_trim.py`` (the choice by trip point both ways, at most half a step left); ``trim`` bench
+       (rows trim_offset and trim_offset_stretch); ``trimrange`` prints the smallest and largest step.
+   * - C8
+     - A die beyond the trim reach got code 0 or 63 with no sign that it was out of reach.
+     - Breaks the tester procedure
+     - The result of the procedure says whether the threshold was bracketed by the codes (``in_reach``), so the
+       tester bins the die.
+     - ``tests/test_trim.py``: dies at +-30 mV, at +-27.9 mV and +-28.1 mV (the reach's edge), noiseless and
+       counted with noise.
+   * - C9
+     - The ramp's offset error was -1.41 LSB at slow against -0.34 LSB at tt and fast.
+     - Degrades the trim's purpose
+     - Cause found: the top-plate switch is about 24 kohm at slow, so with the array's 3.3 pF the plates trail the input by about 80 ns (8.4 ns at tt, 2.9 ns at fast). The converter samples the input that much before s_top opens while the ramp bench records it at the edge, which reads as 1.1 LSB of offset on the ramp's slope at slow. The test-mode trim cannot see it, since the bottom plates do not move there. It is stated in the datasheet as an aperture delay; it costs nothing at 19 kHz.
+     - ``ramp`` at slow (``offset_err_lsb``); a DC transition near mid-scale at slow sits at +0.46 mV.
+   * - C10
+     - At ff 1.08 V 70 C the top-plate PMOS leaks 0.9-2 nA with its plate near 1 V; the hold deck covered only the
+       NMOS with the plate at 0 V.
+     - Degrades margin
+     - The hold deck covers both polarities, the plate near 0 V (NMOS leaking) and near 1 V (PMOS leaking), at fast and at ff 1.08 V 70 C, and prints both and their sum.
+     - ``hold`` deck: at ff 1.08 V 70 C the two droops add to 0.126 LSB, over the plan's 0.1 LSB (doc/crossings.md).
+   * - C11
+     - ``make convert`` ended with make Error 1 because the ramp bench prints no model_mad_lsb.
+     - Breaks the main command
+     - Not fixed in this pass: the ramp bench prints model_mad_lsb only once the model exists, and until then ``make convert`` ends with make's error on that row, as the README says.
+     - ``make convert``.
+   * - C12
+     - The tau fit over 10 uV-1 mV included a large-signal point and read about 7 % low at slow.
+     - The printed figure reads low
+     - tau is fitted over 3, 10, 30 and 100 uV, set around the measured trip point, and the largest slope deviation is printed.
+     - ``latch`` (``tau_slope_dev_pct``).
+
+Review of the changed comparator and trim DAC
+---------------------------------------------
+
+The comparator's new latch and the two-tree trim DAC were read against the specification and the plan by a
+reviewer who had no part in them, with short runs where a doubt needed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - With the RS latch replaced by inverters of the restoring latch, cmp was forced high for 190-210 ns of
+       every cycle; a tester strobing 50 ns after the rising edge reads 32 ones at every code, ends on code 0 and
+       bins every die.
+     - Departs from the specification, breaks the tester procedure
+     - An RS latch of NOR gates set by qa and reset by qb, forced by cen low.
+     - ``latch`` reads outp 5 ns before and 100 ns after the rising edge (``decision_held``).
+   * - N2
+     - At slow the plate settles through the top-plate switch with about 79 ns, so 6.8 % of the last bisection
+       step is left at the decision: trip points off by up to 0.14 mV in ``trim`` and 1 mV in ``trimrange``.
+     - Breaks the check behind trim_offset and trim_range at slow
+     - Each trial records the plate difference at the falling clock edge; the trip point is the mean of the
+       plate differences of the last zero and the last one.
+     - ``trim`` and ``trimrange``; ``tests/test_measurements.py`` (the bracket's ends).
+   * - N3
+     - Cascode headroom fell below 0.1 V for inputs of a few mV and up (0.051 V at 100 mV at slow, 0.045 V at
+       ss 1.08 V 70 C), and the bench read only 1 mV.
+     - Degrades margin
+     - A 0.3/1.5 um sense pair closes the window earlier; the bench takes the minimum over 1, 10 and 100 mV.
+     - ``latch`` (``cascode_vsd_min``) at every corner and crossing. On the extraction at slow the heavier window
+       node leaves 0.071 V, still under the plan's bound (Design failures, Layout).
+   * - N4
+     - The whole-circuit trim called the search with one decision a trial and no trip point, so the tie kept the
+       lower code and left 0 to +1 step of residual.
+     - Degrades margin, misstates the ramp's offset
+     - The ramp bench chooses between the last two codes by the rise of the latch nodes' difference from 1.0 to
+       2.5 ns after the clock falls,
+       which is the residual times one pre-gain.
+     - ``ramp`` (``trim_code``, ``offset_err_lsb``).

@@ -6,6 +6,10 @@ A current density S(f) into the nodes becomes, referred to the input,
     sigma^2 = integral of S(f) sinc^2(f t_int) / (1 + (2 pi f tau)^2) df / gm^2
 
 and the latch's own devices and the reset add (n + 2) kT / C_L, divided by the pre-gain squared.
+
+The window and C_L describe a linear integration, whose pre-gain is gm t_int / C_L. The pre-gain is the one that
+the transient measures, and the estimate stands only while the two agree within 15 %; beyond that the
+integration is not the one that the weighting assumes, and there is no estimate.
 """
 
 import math
@@ -17,6 +21,9 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 FIGURES = ("gm", "c_l", "t_int", "pregain", "tau", "nfactor")
+
+# largest relative difference of the measured pre-gain from gm t_int / C_L
+PREGAIN_AGREEMENT = 0.15
 
 # fine linear grid for the integral, so that the sinc's lobes are resolved whatever the ngspice points are
 POINTS = 400_001
@@ -62,7 +69,7 @@ def read_density(path: Path) -> tuple[np.ndarray, np.ndarray]:
 
 
 def read_figures(path: Path) -> dict[str, float]:
-    """gm (S), C_L (F), t_int (s), pre-gain, tau (s) and n, one "name value" line each."""
+    """gm (S), C_L (F), t_int (s), the measured pre-gain, tau (s) and n, one "name value" line each."""
     figures = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
@@ -81,6 +88,18 @@ def read_figures(path: Path) -> dict[str, float]:
     if bad:
         raise NoiseInputError(f"{path}: {', '.join(bad)} not positive")
     return figures
+
+
+def check_pregain(figures: dict[str, float], path: Path) -> None:
+    """The measured pre-gain must agree with that of a linear integration over t_int on C_L."""
+    linear = figures["gm"] * figures["t_int"] / figures["c_l"]
+    difference = figures["pregain"] / linear - 1
+    if not abs(difference) <= PREGAIN_AGREEMENT:
+        raise NoiseInputError(
+            f"{path}: the measured pre-gain {figures['pregain']:.4g} differs from gm t_int / C_L = {linear:.4g} by "
+            f"{100 * difference:+.0f} %, beyond {100 * PREGAIN_AGREEMENT:.0f} %: the integration is not the linear one "
+            "that the weighting assumes"
+        )
 
 
 def window(frequency: np.ndarray, t_int: float, tau: float) -> np.ndarray:
@@ -105,6 +124,7 @@ def latch_variance(c_l: float, pregain: float, nfactor: float, kelvin: float) ->
 def estimate(folder: Path, celsius: float) -> dict[str, float]:
     """Each part and the total, rms in mV, of the comparator's input-referred noise."""
     figures = read_figures(folder / "noise_figures.txt")
+    check_pregain(figures, folder / "noise_figures.txt")
     gm, t_int, tau = figures["gm"], figures["t_int"], figures["tau"]
     total = weighted_current(*read_density(folder / "noise_density.txt"), t_int, tau) / gm**2
     quiet = weighted_current(*read_density(folder / "noise_density_quiet.txt"), t_int, tau) / gm**2
@@ -125,7 +145,11 @@ def main() -> int:
     if not folder or celsius is None:
         print("noise: SIGNOFF_DIR and SIGNOFF_TEMP must name the run folder and its temperature", file=sys.stderr)
         return 2
-    parts = estimate(Path(folder), float(celsius))
+    try:
+        parts = estimate(Path(folder), float(celsius))
+    except (NoiseInputError, OSError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
     print("* comparator input-referred noise, an estimate from .noise (not a periodic noise analysis)")
     for name, value in parts.items():
         print(f"{name} = {value:.4g}")

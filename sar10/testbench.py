@@ -92,29 +92,44 @@ class ClockedTester:
         return result
 
 
-# each comparator input sees a DAC top plate, fed through 2 kohm like its vcm switch
-TOP_PLATE = ["xcp inp vss cap_cmim w=46u l=46u", "xcn inn vss cap_cmim w=46u l=46u"]
 RESOLUTION = 20e-6
 
 
 def comparator_body(trtol: float | None = None) -> list[str]:
+    """The comparator among its neighbours in test mode: each input is a DAC top plate (the array's 3.2 pF as one
+    cap_cmim) held at vcm by its own top-plate switch, the trim DAC on vtrp, vtrn and vcm, and the logic's input
+    on the decision. The input difference is a source in series at each switch's far side."""
     return [
         "vss vss 0 0",
         "vdd vdd 0 {vdd}",
         "vref vref 0 {vref}",
         "ibias vdd ibias {ibias}",
         *clock_lines(),
-        "vcen cen_source 0 {vdd}",
+        # the logic raises cen after reset, so the comparator's output latch starts set
+        f"vcen cen_source 0 pwl(0 0 {PERIOD / 4:.4e} 0 {PERIOD / 4 + EDGE:.4e} {{vdd}})",
         "rcen cen_source cen 1k",
         *trim_lines(),
-        "vinp inp_source 0 dc 0.5",
-        "vinn inn_source 0 dc 0.5",
-        "rinp inp_source inp 2k",
-        "rinn inn_source inn 2k",
-        *TOP_PLATE,
         "xdac trim5 trim4 trim3 trim2 trim1 trim0 vtrp vtrn vcm vref vdd vss trimdac",
+
+        # top plates held at vcm
+        "vtop s_top_source 0 {vdd}",
+        "rtop s_top_source s_top 1k",
+        "vinp vcmp vcm dc 0",
+        "vinn vcmn vcm dc 0",
+        "xswitchp inp vcmp s_top vdd vss cdac_topswitch",
+        "xswitchn inn vcmn s_top vdd vss cdac_topswitch",
+        "xplatep inp vss cap_cmim w=46u l=46u",
+        "xplaten inn vss cap_cmim w=46u l=46u",
+
         "xcomp inp inn vtrp vtrn clk cen ibias outp outn vdd vss comparator",
-        ".save v(outp) v(vtrp) v(vtrn)",
+
+        # next stage: wire and a logic input on each output
+        "xwirep outp vss cparasitic c=5f",
+        "xwiren outn vss cparasitic c=5f",
+        "xloadp outp vss cap_cmim w=2u l=2u",
+        "xloadn outn vss cap_cmim w=2u l=2u",
+
+        ".save v(outp) v(vtrp) v(vtrn) v(inp) v(inn)",
         *([f".option trtol={trtol:g}"] if trtol is not None else []),
         ".tran 20n 1m",
     ]
@@ -139,21 +154,33 @@ def attempts(measure: Callable[[float | None], T]) -> T:
 
 
 class OffsetBench(ClockedTester):
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        # plate difference at each trial's sampling instant, by the source setting that made it
+        self.plates: dict[float, float] = {}
+
     def differential(self, volts: float) -> int:
-        self.session.alter("vinp", 0.5 + volts / 2)
-        self.session.alter("vinn", 0.5 - volts / 2)
-        return self.decisions(1)[0]
+        self.session.alter("vinp", volts / 2)
+        self.session.alter("vinn", -volts / 2)
+        decision = self.decisions(1)[0]
+
+        # the plates settle through the top-plate switches and may still carry part of the last step at slow, so
+        # the trip point is taken from what the comparator saw when its clock fell
+        instant = (self.cycle - 0.5) * PERIOD
+        self.plates[volts] = self.session.value_at("v(inp)", instant) - self.session.value_at("v(inn)", instant)
+        return decision
 
     def threshold(self, code: int, span: float) -> float:
         self.apply(code)
         self.settle()
         for limit in (span, 4 * span):
             try:
-                return tripsearch.threshold(self.differential, -limit, limit, RESOLUTION)
+                low, high = tripsearch.bracket(self.differential, -limit, limit, RESOLUTION)
             except ValueError:
                 continue
+            return 0.5 * (self.plates[low] + self.plates[high])
         raise SimulationError(f"no threshold within +-{4 * span} V at code {code}")
 
     def shorted(self) -> None:
-        self.session.alter("vinp", 0.5)
-        self.session.alter("vinn", 0.5)
+        self.session.alter("vinp", 0.0)
+        self.session.alter("vinn", 0.0)

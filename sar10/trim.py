@@ -3,13 +3,15 @@
 A positive trim difference acts like a positive input difference, so the share of ones grows with the code.
 """
 
+import math
 from dataclasses import dataclass, field
-from typing import Protocol
+from typing import Callable, Protocol
 
 BITS = 6
 CODES = 1 << BITS
 
-# the vtrp filter settles with tau of about 0.26 us at slow; 6 cycles of 416.7 ns are over 9 tau
+# vtrp - vtrn settles with about 0.1 us at slow, and the pair's common mode, which the correction pair's own
+# tail rejects, with about 0.94 us; 6 cycles of 416.7 ns are 25 and 2.7 time constants
 SETTLE_CYCLES = 6
 
 # one decision a trial is enough in a noiseless simulation; a tester counts at least 32
@@ -30,6 +32,10 @@ class TrimResult:
     code: int
     counts: dict[int, int] = field(default_factory=dict)
     count: int = 0
+    # input trip point of each final candidate, where the search was given a way to measure it
+    trip_points: dict[int, float] = field(default_factory=dict)
+    # False when the threshold lies beyond code 0 or code 63: the die is binned, not trimmed
+    in_reach: bool = True
 
 
 def count_ones(tester: Tester, code: int, count: int, settle_cycles: int) -> int:
@@ -43,7 +49,18 @@ def count_ones(tester: Tester, code: int, count: int, settle_cycles: int) -> int
     return sum(decisions)
 
 
-def search(tester: Tester, count: int = TESTER_COUNT, settle_cycles: int = SETTLE_CYCLES) -> TrimResult:
+def search(
+    tester: Tester,
+    count: int = TESTER_COUNT,
+    settle_cycles: int = SETTLE_CYCLES,
+    trip_point: Callable[[int], float] | None = None,
+) -> TrimResult:
+    """Binary search of the trim code, then the final choice between the two codes around the threshold.
+
+    A tester keeps the code whose count of ones is nearer half. A noiseless simulation, where one decision a trial
+    leaves the two counts tied, passes trip_point(code), the input at which that code's decision turns (measured
+    after its own settle wait), or any quantity proportional to it with one factor for both codes, and keeps the
+    code whose trip point is nearer zero: what a tester's count picks on average."""
     if count < 1:
         raise ValueError("count must be at least 1")
     if settle_cycles < 1:
@@ -60,12 +77,27 @@ def search(tester: Tester, count: int = TESTER_COUNT, settle_cycles: int = SETTL
         if 2 * ones <= count:
             code = trial
 
-    # the threshold lies between code and code + 1: keep the one whose count is nearer half
+    # the threshold lies between code and code + 1
     candidates = [code] + ([code + 1] if code + 1 < CODES else [])
     for candidate in candidates:
         if candidate not in result.counts:
             result.counts[candidate] = count_ones(tester, candidate, count, settle_cycles)
-    result.code = min(candidates, key=lambda c: (abs(2 * result.counts[c] - count), c))
+
+    # mostly ones at code 0, or mostly zeros at code 63: no code brackets the threshold
+    low_end = code == 0 and 2 * result.counts[0] > count
+    high_end = code == CODES - 1 and 2 * result.counts[CODES - 1] <= count
+    result.in_reach = not (low_end or high_end)
+
+    if trip_point is None:
+        result.code = min(candidates, key=lambda c: (abs(2 * result.counts[c] - count), c))
+    else:
+        for candidate in candidates:
+            tester.apply(candidate)
+            volts = trip_point(candidate)
+            if not isinstance(volts, (int, float)) or not math.isfinite(volts):
+                raise ValueError(f"trip point {volts!r} at code {candidate} is not a number")
+            result.trip_points[candidate] = float(volts)
+        result.code = min(candidates, key=lambda c: (abs(result.trip_points[c]), c))
 
     tester.apply(result.code)
     return result

@@ -4,6 +4,12 @@ from typing import Callable
 
 def threshold(decide: Callable[[float], int], low: float, high: float, resolution: float) -> float:
     """Input at which decide() turns from 0 to 1, by bisection between low and high."""
+    low, high = bracket(decide, low, high, resolution)
+    return 0.5 * (low + high)
+
+
+def bracket(decide: Callable[[float], int], low: float, high: float, resolution: float) -> tuple[float, float]:
+    """The last inputs that decided 0 and 1, no further apart than resolution, by bisection."""
     if not (math.isfinite(low) and math.isfinite(high) and low < high):
         raise ValueError(f"bad bracket {low!r} .. {high!r}")
     if not (math.isfinite(resolution) and resolution > 0):
@@ -25,4 +31,4 @@ def threshold(decide: Callable[[float], int], low: float, high: float, resolutio
             high = middle
         else:
             low = middle
-    return 0.5 * (low + high)
+    return low, high

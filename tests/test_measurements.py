@@ -18,6 +18,19 @@ def test_threshold_of_a_negative_trip_point_keeps_its_sign():
     assert abs(found - trip) <= 20e-6
 
 
+@pytest.mark.parametrize("trip", [2.345e-3, -0.61e-3])
+def test_bracket_ends_on_the_last_zero_and_the_last_one(trip):
+    seen = {}
+
+    def decide(volts):
+        seen[volts] = int(volts > trip)
+        return seen[volts]
+
+    low, high = tripsearch.bracket(decide, -0.004, 0.004, 20e-6)
+    assert seen[low] == 0 and seen[high] == 1
+    assert low < trip <= high and high - low <= 20e-6
+
+
 def test_threshold_of_an_inverted_decision_fails():
     with pytest.raises(ValueError):
         tripsearch.threshold(lambda v: int(v < 0.0), -0.04, 0.04, 20e-6)

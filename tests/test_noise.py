@@ -33,7 +33,7 @@ def spectrum(level):
 
 
 def write_run(folder, total=WHITE, quiet=WHITE, figures=None):
-    figures = figures or {"gm": GM, "c_l": C_L, "t_int": T_INT, "pregain": PREGAIN, "tau": TAU, "nfactor": NFACTOR}
+    figures = figures or run_figures()
     for name, level in (("noise_density.txt", total), ("noise_density_quiet.txt", quiet)):
         frequency, density = spectrum(level)
         np.savetxt(folder / name, np.column_stack([frequency, np.sqrt(density)]))
@@ -65,13 +65,66 @@ def test_estimate_refers_to_the_input_and_adds_the_latch(tmp_path):
     assert parts["noise_mv_rms"] == pytest.approx(1e3 * math.sqrt(2 * preamp + latch), rel=0.01)
 
 
+def run_figures(**changes):
+    return {"gm": GM, "c_l": C_L, "t_int": T_INT, "pregain": PREGAIN, "tau": TAU, "nfactor": NFACTOR} | changes
+
+
 def test_gm_and_pregain_are_not_swapped(tmp_path):
     write_run(tmp_path)
     base = estimate(tmp_path, CELSIUS)
-    write_run(tmp_path, figures={"gm": 2 * GM, "c_l": C_L, "t_int": T_INT, "pregain": PREGAIN, "tau": TAU, "nfactor": NFACTOR})
-    assert estimate(tmp_path, CELSIUS)["noise_preamp_mv"] == pytest.approx(base["noise_preamp_mv"] / 2, rel=0.001)
-    write_run(tmp_path, figures={"gm": GM, "c_l": C_L, "t_int": T_INT, "pregain": 2 * PREGAIN, "tau": TAU, "nfactor": NFACTOR})
-    assert estimate(tmp_path, CELSIUS)["noise_latch_mv"] == pytest.approx(base["noise_latch_mv"] / 2, rel=0.001)
+    write_run(tmp_path, figures=run_figures(gm=2 * GM, c_l=2 * C_L))
+    doubled = estimate(tmp_path, CELSIUS)
+    assert doubled["noise_preamp_mv"] == pytest.approx(base["noise_preamp_mv"] / 2, rel=0.001)
+    assert doubled["noise_latch_mv"] == pytest.approx(base["noise_latch_mv"] / math.sqrt(2), rel=0.001)
+
+
+def test_the_latch_part_takes_the_measured_pregain(tmp_path):
+    write_run(tmp_path)
+    base = estimate(tmp_path, CELSIUS)
+    write_run(tmp_path, figures=run_figures(pregain=1.14 * PREGAIN))
+    assert estimate(tmp_path, CELSIUS)["noise_latch_mv"] == pytest.approx(base["noise_latch_mv"] / 1.14, rel=0.001)
+
+
+@pytest.mark.parametrize("ratio", [0.84, 1.16, 0.4, 2.5])
+def test_a_measured_pregain_beyond_15_percent_of_the_linear_one_fails(tmp_path, ratio):
+    write_run(tmp_path, figures=run_figures(pregain=ratio * PREGAIN))
+    with pytest.raises(NoiseInputError, match="pre-gain"):
+        estimate(tmp_path, CELSIUS)
+
+
+@pytest.mark.parametrize("ratio", [0.86, 1.14])
+def test_a_measured_pregain_within_15_percent_stands(tmp_path, ratio):
+    write_run(tmp_path, figures=run_figures(pregain=ratio * PREGAIN))
+    assert estimate(tmp_path, CELSIUS)["noise_mv_rms"] > 0
+
+
+@pytest.mark.parametrize("name", ["gm", "c_l", "t_int", "pregain", "tau", "nfactor"])
+def test_a_missing_figure_fails(tmp_path, name):
+    write_run(tmp_path)
+    path = tmp_path / "noise_figures.txt"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if line.split()[0] != name))
+    with pytest.raises(NoiseInputError, match=name):
+        estimate(tmp_path, CELSIUS)
+
+
+@pytest.mark.parametrize("line", [
+    "pregain 8.O",
+    "pregain nan",
+    "pregain -8",
+    "pregain 0",
+    "pregain 8 9",
+    "pregain",
+    "pregain_measured 8",
+    "tau 6e-10",
+])
+def test_a_garbled_figure_fails(tmp_path, line):
+    write_run(tmp_path)
+    path = tmp_path / "noise_figures.txt"
+    name = line.split()[0]
+    kept = [row for row in path.read_text().splitlines() if row.split()[0] != name or name == "tau"]
+    path.write_text("\n".join(kept + [line]) + "\n")
+    with pytest.raises(NoiseInputError):
+        estimate(tmp_path, CELSIUS)
 
 
 def test_a_missing_file_fails(tmp_path):
@@ -110,6 +163,15 @@ def test_post_exits_nonzero_and_prints_no_figure_without_its_files(tmp_path):
     done = subprocess.run([sys.executable, "-m", "sar10.noise"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert "noise_mv_rms" not in done.stdout
+
+
+def test_post_exits_nonzero_and_prints_no_figure_when_the_pregains_differ(tmp_path):
+    write_run(tmp_path, figures=run_figures(pregain=1.2 * PREGAIN))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="25")
+    done = subprocess.run([sys.executable, "-m", "sar10.noise"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+    assert "pre-gain" in done.stderr
 
 
 def test_post_prints_each_part(tmp_path):

@@ -179,3 +179,52 @@ def test_bad_settings_fail():
         trim.search(SyntheticPart(0.0), count=1, settle_cycles=0)
     with pytest.raises(ValueError):
         trim.count_ones(SyntheticPart(0.0), 64, 1, 1)
+
+
+def trip_of(part):
+    # the input difference at which the part's decision turns at a code
+    return lambda code: -part.residual(code)
+
+
+@pytest.mark.parametrize("offset", [-20.3e-3, -10.05e-3, -0.2e-3, 0.3e-3, 7.77e-3, 24.1e-3, 0.4e-3, -0.5e-3])
+def test_noiseless_choice_by_trip_point_leaves_at_most_half_a_step(offset):
+    part = SyntheticPart(offset)
+    result = trim.search(part, count=1, trip_point=trip_of(part))
+    assert abs(part.residual(result.code)) <= STEP / 2
+    assert result.trip_points[result.code] == pytest.approx(-part.residual(result.code))
+    assert result.in_reach
+
+
+@pytest.mark.parametrize("fraction, pick_upper", [(0.2, False), (0.8, True)])
+def test_trip_point_choice_goes_either_way(fraction, pick_upper):
+    # threshold a fraction of a step above code 20: the nearer neighbour is 20 for 0.2 and 21 for 0.8
+    offset = -(20 - 31.5 + fraction) * STEP
+    part = SyntheticPart(offset)
+    result = trim.search(part, count=1, trip_point=trip_of(part))
+    assert sorted(result.trip_points) == [20, 21]
+    assert result.code == (21 if pick_upper else 20)
+
+
+@pytest.mark.parametrize("offset, in_reach", [
+    (+30e-3, False), (-30e-3, False),
+    (+27.9e-3, True), (-27.9e-3, True),
+    (+28.1e-3, False), (-28.1e-3, False),
+])
+def test_a_die_beyond_the_reach_is_reported(offset, in_reach):
+    # the outermost codes sit 31.5 steps, 28.0 mV, from the centre
+    part = SyntheticPart(offset)
+    assert trim.search(part, count=1).in_reach is in_reach
+    part = SyntheticPart(offset)
+    assert trim.search(part, count=1, trip_point=trip_of(part)).in_reach is in_reach
+
+
+def test_a_noisy_die_far_beyond_the_reach_is_reported_by_the_count():
+    assert not trim.search(SyntheticPart(+30e-3, noise=0.27e-3), count=trim.TESTER_COUNT).in_reach
+    assert not trim.search(SyntheticPart(-30e-3, noise=0.27e-3), count=trim.TESTER_COUNT).in_reach
+    assert trim.search(SyntheticPart(-20e-3, noise=0.27e-3), count=trim.TESTER_COUNT).in_reach
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "0.1"])
+def test_a_garbled_trip_point_fails(bad):
+    with pytest.raises(ValueError):
+        trim.search(SyntheticPart(3e-3), count=1, trip_point=lambda code: bad)

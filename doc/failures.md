@@ -86,6 +86,40 @@ simulator or the kit's models is not found.
 0.64 V after integration, and the folding node at 0.81 V. The pre-gain (21 at slow) and tau (0.56 ns) still meet
 their marks, so nothing was changed in this first cut; the margin is for the next pass on the comparator.
 
+**'timestep too small' with the RS latch removed (first of three screens).** The NAND RS latch, which the
+operating point leaves balanced, was replaced by inverters of the restoring latch, the restoring latch's tail node
+was given a reset device, the integration was ended by the latch nodes' common mode and the reset switch was opened
+only after the tail is off. The trim bench at slow, 40 samples (`signoff sim signoff/adc.toml trim --corner slow
+--samples 40`, schematic), still stopped twice: sample 11 22.9 ns after a falling clock edge (the restoring latch
+firing) and sample 39 0.4 ns after one (latch release). The other 38 trimmed to -0.45 to +0.43 mV. Cause: not
+found; the restoring latch firing stays one of the two instants. The output inverters also broke the tester's
+reading: both outputs went high while the restoring latch was reset, 20-30 ns after every rising edge, so a
+strobe later in the cycle read a one whatever was decided.
+
+**'timestep too small' with a NOR RS latch forced by cen (second of three screens).** An RS latch of NOR gates
+(set by qa, reset by qb, which are never both high) came back, so the decision holds through the next reset, and
+cen low forces it, so no run starts it balanced; the restoring latch's tail was made long (0.5/1 um) so that it
+fires over a few nanoseconds. The trim bench ran 40 of 40 samples at slow without a stop (after trim -0.41 to
++0.44 mV, schematic), but stopped 4 of 40 at fast: sample 6 at the start of a falling clock edge, samples 23, 29
+and 40 18.7 ns after one, when the restoring latch fires. Cause: not found. The restoring latch's tail turns on
+while its reset devices still conduct, since both hang on fireb.
+
+**'timestep too small' with the restoring latch's tail gated apart from its resets (third of three screens).**
+The restoring latch's tail was switched by a NAND of fire and its delay, so it turned on three gate delays after
+the resets let go and off one delay after they took hold again (ten more devices). The trim bench at fast stopped
+2 of the first 21 samples: sample 16 19.2 ns after a rising clock edge (the restoring latch's reset) and sample 17
+18.3 ns after a falling one (its firing). Cause: not found; every stop in the three screens falls at a clock edge,
+at latch release, or when the restoring latch fires or resets. The change was taken out again (the circuit of the
+second screen is the one drawn), and the trim bench keeps its retry with a tighter truncation check, which signoff
+still voids; see signoff/pending.
+
+**Cascode headroom fell with the input.** With the window ended by a 0.15/1.5 um sense pair, the smaller cascode
+headroom at slow was 0.137 V at 1 mV of input but 0.051 V at 100 mV (0.045 V at ss 1.08 V 70 C), because one
+rising node alone has to discharge the window node, so it rises further before the window closes. Fix: a
+0.3/1.5 um sense pair. Headroom at 1, 10 and 100 mV is now 0.218, 0.187 and 0.124 V at slow and 0.195, 0.168 and
+0.110 V at ss 1.08 V 70 C; the pre-gain falls from 14.2 to 10.2 at slow and to 7.2 at fast (schematic, first-cycle
+transients of the latch bench's deck).
+
 ## Run time
 
 **The project's CI did not finish within its two hours.** The trim bench took about 230 s a sample on a loaded
