@@ -9,6 +9,9 @@
 .param vhold=0.3
 * the top-plate switch, from the dac's netlist
 .include ../blocks/cdac.spice
+* the preamp alone for .noise, from its schematic: the drawn comparator is one flat cell, whose extraction serves
+* the transient below
+.include ../blocks/preamp.spice
 
 .param dv=1m
 .param tfall=20n

@@ -42,6 +42,34 @@ the bootstrap loops together with the logic's outputs still unknown. Fix: the ra
 the specification asks anyway: the supplies ramp from zero in 100 ns with `uic`, and reset is held 24 cycles while
 vcm's decoupling charges.
 
+**Trim steps spread 4 % over the corners with 1.3 um string units.** Cause: rhigh's contact resistance does not
+follow the sheet corner, so a short unit's resistance moves differently from the top and bottom resistors'. Fix:
+every step is one 8/2.6 um unit; the steps are now 0.902-0.903 mV at tt, 0.895 mV at slow and 0.911-0.918 mV at
+fast (operating points of all 64 codes, schematic).
+
+**The trim settle wait was sized on a time constant that was not the slowest.** The 0.26 us in the procedure's
+comment was the differential part. vtrp and vtrn also move together, by up to 23 mV, and that common mode settles
+with the string's resistance and both filter capacitors: 1.25 us at slow in the old DAC and 0.94 us in the new one,
+against about 0.1 us for vtrp - vtrn. The correction pair's own tail rejects the common mode, so the 6-cycle wait
+(25 differential time constants) stands; the comment says both.
+
+**Merged DAC capacitors cannot be drawn.** A cap_cmim with the area and perimeter of n 2 x 2 um units is about
+1.0-1.17 um wide, under the kit's 1.14 um minimum for most weights. The merged devices model the drawn units
+(an AC check gave 732.2755 fF against 732.2760 fF for 128 units); the array is still drawn of units.
+
+**The ramp's offset was -1.41 LSB at slow against -0.34 LSB at tt and fast.** Cause: the top-plate switch is about
+24 kohm at slow, so with the array's 3.3 pF the top plates trail the input with about 80 ns (8.4 ns at tt, 2.9 ns at
+fast). The converter samples the input that much before s_top opens, while the ramp bench records the input at the
+s_top edge; at the ramp's 26.3 mV/us that is 1.1 LSB. A DC input at slow puts the 511/512 transition at +0.46 mV.
+Fix: none in the circuit; the datasheet states the aperture delay, which costs nothing at 19 kHz.
+
+**Top-plate hold at ff 1.08 V 70 C.** With the plate near 1 V the 8 um PMOS of the top-plate switch leaks about
+0.9 nA (its gate is only 80 mV above the plate at 1.08 V), the NMOS about 0.8 nA at the other plate, and at full
+scale the two droops add to 0.126 LSB (0.062 LSB at fast 1.32 V), over the plan's 0.1 LSB. The first hold deck held
+the comparator's gate with its source pinned at 0.25 V and added 1.5 nA of gate tunnelling that the real circuit,
+whose tail follows the higher gate, does not see; the deck now loads the plate with the input pair and its tail.
+Fix: not done; a shorter or narrower PMOS must keep its pull-back at slow.
+
 ## Logic
 
 **A 48-bit output assigned to a 47-bit port.** Cause: 3 + 34 + 10 + 1 control and data bits are 48, not 47. Fix: 48
@@ -120,6 +148,42 @@ rising node alone has to discharge the window node, so it rises further before t
 0.110 V at ss 1.08 V 70 C; the pre-gain falls from 14.2 to 10.2 at slow and to 7.2 at fast (schematic, first-cycle
 transients of the latch bench's deck).
 
+**A deck could not find the top-plate switch.** Seen: "unknown subckt cdac_topswitch" in the latch and noise decks.
+Cause: signoff gives a deck only the cells that it instantiates by name, and cdac_topswitch is not a listed cell.
+Fix: both decks include the capacitor DAC's file; signoff drops its copy of the listed cell cdac and keeps
+cdac_topswitch. The switch is therefore simulated on its schematic in every configuration.
+
+**tau read low at slow once the trim DAC fed the comparator.** Code 32 leaves half a trim step on the correction
+pair, so the trip point sits at about -450 uV, and a trip point taken from +-1 mV alone was 0.4 uV off, which
+matters against a 3 uV input (0.523 ns with a 4 % slope spread). Fix: the latch bench refines the trip point at
++-100 uV and sets every input relative to it.
+
+## Layout
+
+**The first drawing turned latch-node asymmetry into offset.** Rows of devices with every net that spans rows on one
+trunk column at the right edge gave lp 13.9 fF and ln 16.0 fF of wiring and put 18-28 fF on the latch's timing nets.
+On the extraction at tt the integration window was 5.5 ns, the decision came 65 ns after the clock fell, and at
++1 mV the latch nodes ended 13 mV apart with the wrong sign: an integrating latch turns unequal node capacitance
+under its common-mode ramp into offset. Fix: the differential core is drawn for one half and mirrored, lp and ln
+share one channel between the cascode and latch rows and change tracks on the axis, and the small logic sits in its
+own bands with local routes. lp and ln are now 7.95 and 7.91 fF (2.3 fF of it between them), still over the plan's
+5 fF: about 13 device terminals hang on each node, and the kit's PCells give no shared diffusion between the latch
+and clamp devices.
+
+**The window node is six times the schematic's estimate.** Drawn, the window node carries about 6 fF and each
+firing-delay node about 4 fF, against 0.5-1 fF estimated, so on the extraction the window closed later (4.3 ns at
+slow against 2.6 ns) and the cascode headroom at slow fell to 0.071 V. Fix: a 0.5/1.5 um sense pair; the
+extraction at slow then keeps 0.140 V (latch bench deck on the extracted netlist).
+
+**tau's fit on the extraction is uneven.** The decision-time slopes over 3-100 uV differ by 25-46 % on the
+extraction against 1-2 % on the schematic. Cause: couplings of 0.01-0.05 fF from the help pair's tail and the reset
+switch reach lp and ln unequally and kick the latch as the window closes. The help tail now crosses the latch
+channel on both sides; the rest is open, and the fitted tau is probably somewhat low.
+
+**A layout script error left a stale cell.** `klayout -zz` exits 0 when a script stops with SystemExit, so an old
+GDS passed for a new one. Fix: the script raises an error, and `make layout` deletes the cell first and checks
+that a new one exists.
+
 ## Run time
 
 **The project's CI did not finish within its two hours.** The trim bench took about 230 s a sample on a loaded
@@ -129,6 +193,12 @@ point plus the trim voltage of the chosen code (the correction pair moves the tr
 after trim starts within +-2 mV, and a threshold search does not wait again for a code that has already settled:
 about 60 cycles and 130-170 s a sample. Tried and dropped: reltol 1e-3 took 2.4 times fewer iterations, but one
 sample's trim search ended on a code with no threshold within +-20 mV, so reltol stays 1e-4.
+
+**The whole-circuit ramp still takes 16.5-20 min of CPU a corner.** It took 52 min at tt on this machine before
+(the review measured 42 min). The two-tree trim DAC, the merged capacitor weights, reltol 1e-3 (the 16 codes at tt
+were the same), fewer saved nodes and no idle cycles brought it to 16.5 min at tt, 17.9 at slow and 19.9 at fast
+on a loaded machine, against the 12 min aim. About 480 of the remaining 560 PSP devices are the capacitor DAC's
+switches and drivers, the comparator and the bootstrap switches, so what is left to cut is in the product.
 
 **The logic bench failed in a clean clone.** Verilator could not write into build/logic/verilator. Cause: Verilator
 does not make a missing -Mdir path (checked with a one-line module), and a clean clone has no build/logic.
