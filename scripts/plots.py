@@ -1,7 +1,7 @@
 """Draws the datasheet's plots from the logs of one `signoff run signoff/adc.toml`.
 
 usage: python3 scripts/plots.py BUILD_FOLDER OUTPUT_FOLDER
-BUILD_FOLDER is the run's build/signoff/adc; the plots are schematic figures of that run.
+BUILD_FOLDER is the run's build/signoff/adc; the comparator in that run is its extraction, the other blocks schematics.
 """
 
 import re
@@ -48,7 +48,7 @@ def ramp(build: Path, out: Path) -> None:
     axis.axhline(2, color="r", ls="--")
     axis.axhline(-2, color="r", ls="--")
     finish(figure, axis, ("differential input (V)", "code error (LSB)"),
-           "Ramp codes from the best-fit line, tt, schematic", out / "ramp_error.png")
+           "Ramp codes from the best-fit line, tt, extracted comparator", out / "ramp_error.png")
 
 
 def trim_codes(build: Path, out: Path) -> None:
@@ -60,7 +60,7 @@ def trim_codes(build: Path, out: Path) -> None:
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
     axis.step(codes, trips, where="mid")
     finish(figure, axis, ("trim code", "trip point (mV)"),
-           "Comparator trip point against trim code, tt, schematic", out / "trim_codes.png")
+           "Trip point against trim code, tt, extracted comparator", out / "trim_codes.png")
 
 
 def trim_offsets(build: Path, out: Path) -> None:
@@ -82,7 +82,7 @@ def trim_offsets(build: Path, out: Path) -> None:
         axis.set_xlabel("offset before trim (mV)")
         axis.set_title(f"{corner}, 40 samples")
     axes[0].set_ylabel("offset after trim (mV)")
-    figure.suptitle("Comparator offset, schematic", fontsize=10)
+    figure.suptitle("Comparator offset, extracted comparator", fontsize=10)
     figure.tight_layout()
     figure.savefig(out / "trim_offsets.png")
 

@@ -14,64 +14,91 @@ sections 3-5).
  vinp -1k-[bootswitch]--busp--[cdac: 512 units, split halves]--topp--+   +----------------- comparator -----------------+
                                                                      +-->| preamp: input pair  --+-- PMOS folded cascode  |
  vinn -1k-[bootswitch]--busn--[cdac: 512 units, split halves]--topn--+   |         correction pair +   --> latch nodes    |--> cmp
-                     bottom plates to vref/vss, top plates to vcm        | latch: integrate 3 ns, regenerate, restore, RS |
+               bottom plates to vref/vss, top plates to vcm (cdac_topswitch)  | latch: integrate, regenerate, restore, RS  |
                                                                          +-----^------------------------------------------+
- trim[5:0] --> [trimdac: rhigh string across vref, 64:1 tree, filters] --> vtrp, vtrn; vcm
+ trim[5:0] --> [trimdac: rhigh string across vref, two 8:1 trees, filters] --> vtrp, vtrn; vcm
  clk rst_n tm, cmp --> [sar_logic.sv] --> s_in s_top cen ctl[33:0] to the blocks; dout[9:0] valid
 ```
 
 | file | block |
 |---|---|
 | blocks/bootswitch.spice | bootstrapped input switch |
-| blocks/cdac.spice | one side's capacitor DAC: 512 unit capacitors by a doubling hierarchy, split-capacitor drivers, top-plate switches |
-| blocks/preamp.spice, blocks/latch.spice, blocks/comparator.spice | preamp with correction pair, clamped latch with integration phase, the comparator cell |
-| blocks/trimdac.spice | 6-bit trim DAC with matched filters and the vcm tap |
+| blocks/cdac.spice | one side's capacitor DAC: binary weights of unit capacitors, split-capacitor drivers, and the top-plate switch cdac_topswitch |
+| blocks/preamp.spice, blocks/latch.spice, blocks/comparator.spice | preamp with correction pair; clamped latch with an integration window, restoring latch and NOR RS latch; the comparator cell |
+| layout/comparator.py | the comparator's layout, drawn by script from the kit's PCells (`make layout`) |
+| blocks/trimdac.spice | 6-bit trim DAC: one string of equal units, coarse taps to vtrp and fine taps to vtrn, matched filters and the vcm tap |
 | blocks/sar10_analog.spice | the analog level above, with the logic's signals as ports |
 | rtl/sar_logic.sv | the SAR controller: conversion, test mode, reset sequence |
 | sar10/ | the trim procedure, trip-point search, ramp fit, noise weighting and ngspice runner |
-| benches/ | ngspice decks and bench commands |
+| benches/, crossings/ | ngspice decks and bench commands; the crossings' configuration |
 
 ## Results
 
-Figures of `signoff run signoff/adc.toml` (through `make test`) on a clean clone, twice on 2026-12-22 with the
-same figures (fixed seeds), all on the schematic (no layout is drawn or extracted yet); doc/datasheet.md has more.
-The first run ended SIGNOFF FAIL only because the trim_offset row's reason was not yet in signoff/pending; the
-second, with that row, ended SIGNOFF OPEN.
+Figures of `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit 48c3089 on 2026-12-23 (CI
+run), with the comparator extracted from its drawn layout and the other blocks as schematics, and of
+`signoff sim signoff/adc.toml latch noise trimrange --schematic` on the same commit (schematic run), which
+simulates the comparator's schematic, without wire loads, in its place. The ramp and trim benches were not run on
+the schematic in this pass. It ended SIGNOFF OPEN: every failing row is in signoff/pending.
+`signoff run signoff/comparator.toml` on the comparator alone ended SIGNOFF PASS (DRC 0, LVS match, latch_tau on
+the extraction).
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| conversion_tt, conversion: ramp error from the best-fit line | ≤ 2 LSB | 0.45 | 0.88 | 0.45 |
-| power (tt only in the specification) | ≤ 48 µW | 39.6 | 33.6 | 47.2 |
-| trim_range: reach from mid code, smaller side | ≥ 25 mV | 27.7 | 27.2 | 28.5 |
-| latch_tau | ≤ 1 ns | 0.589 | 0.570 | 0.619 |
-| comparator_noise, an estimate from .noise | ≤ 0.4 mV | 0.285 | 0.244 | 0.342 |
-| trim_offset, 40 samples at slow and fast | ±1 mV | | 0.01 to 0.85 | 0.02 to 0.85 |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | |
-| sndr, model_match, flow rows | | not built yet | | |
+| row | limit | schematic tt / slow / fast | extracted tt / slow / fast |
+|---|---|---|---|
+| conversion_tt, conversion: ramp error from the best-fit line (LSB) | ≤ 2 | | 0.43 / 1.53 / 0.50 |
+| ramp offset error (LSB) | | | -0.15 / -1.03 / +0.03 |
+| power, core supply and reference, tt only in the specification (µW) | ≤ 48 | | 41.6 / 34.8 / 49.8 |
+| trim_range: reach from mid code, smaller side (mV) | ≥ 25 | 28.29 / 27.59 / 28.70 | 28.30 / 27.61 / 28.72 |
+| latch_tau (ns) | ≤ 1 | 0.408 / 0.497 / 0.382 | 0.309 / 0.366 / 0.270 |
+| comparator_noise, an estimate from .noise (mV rms) | ≤ 0.4 | 0.321 / 0.279 / 0.383 | 0.263 / 0.236 / 0.309 |
+| trim_offset: after trim, 40 samples (mV) | ±1 | | slow -0.43 to +0.44, fast -0.46 to +0.45 |
+| offset before trim, same samples (mV) | | | slow -5.5 to +8.7, fast -5.8 to +8.4 |
+| logic_bench, logic_reset | 0, 0 | 0, 0 (RTL, no corner) | |
+| sndr, model_match, flow rows | | not built yet | |
 
-trim_offset stays open: 10 of its 80 runs stopped with ngspice's 'timestep too small' at a latch clock edge and
-were run again by the bench with a tighter truncation check, and signoff voids a run whose output reports such a
-stop; the range above is of all 80 completed runs. The planted fault trim_string_bends (bends added to the trim
-string's outer resistors without shortening them, which halves the trim window) is caught by the trim_range row.
+trim_offset stays open in signoff/pending: at slow sample 22 and fast sample 5 the first run stopped with ngspice's
+'timestep too small' and ran through again with a tighter truncation check, and signoff voids a run whose output
+reports such a stop. The ranges above include those two reruns. Three changes to the latch's output stage and
+start-up were screened on 40 samples against these stops without removing them (doc/failures.md). The fitted
+latch_tau on the extraction is uneven (its slopes lie 43-48 % apart) and probably reads low.
 
 ## Commands
 
-Two commands do all the set-up on a fresh machine (Debian packages for any missing simulator, and numpy, scipy
-and pytest from PyPI):
+Two commands do all the set-up on a fresh machine (Debian packages for any missing simulator, and numpy, scipy,
+pytest and matplotlib from PyPI):
 
     make convert    # the main job: one whole conversion run at the typical corner (power-up, trim, 16-sample ramp)
-    make test       # the tests: pytest, then `signoff run` on every configuration in signoff/
+    make test       # the tests: pytest, the comparator's layout, then `signoff run` on every configuration in signoff/
 
-`.ci/run` runs `make test` and passes with an empty HOME. The two whole runs took 58 and 60 minutes on 8
-cores; the whole-circuit ramp at each corner (about 55 minutes) is the longest part.
+`make convert` ends with make's error until the behavioural model exists, because the ramp bench's row model_match
+has no value yet; its other figures are printed above that error. `make crossings` runs each block's shortest bench
+at the crossings of the specification's ranges (doc/crossings.md). `.ci/run` runs `make test` and passes with an
+empty HOME.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). Its last line is
 the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed, with
 its reason, in signoff/pending; that list is printed by every run and holds every row, cell and fault of the
 specification that is not met or not built yet.
 
+The whole `.ci/run` of that commit took 61.6 min on this 8-core machine (289 min of CPU). For about 25 min of it
+a second copy of the same CI and the crossings' runs shared the machine, so the wall times below read high; the
+first clean-clone run of the same benches (commit 6ecd239, stopped by a deck error in the noise bench) finished the
+adc configuration's rows in 28 min. CI is therefore over its 30 min aim on 8 cores, and its 289 CPU minutes would
+not fit the 120 min limit on a 2-core machine.
+
+| bench | runs in CI | wall time a run in the CI run | CPU a run, one run alone while designing |
+|---|---|---|---|
+| ramp (whole circuit, one corner) | 3 | 40-41 min | 16.5 min tt, 17.9 min slow, 19.9 min fast (comparator schematic, loaded machine) |
+| trim (one mismatch sample) | 80 | 104-371 s, median 204 s | 89-107 s at slow (schematic); 104 s at fast (extracted) |
+| trimrange | 3 | 126-138 s | 107-169 s (schematic) |
+| latch | 3 + 3 in signoff/comparator.toml | 145-152 s, 172-182 s | 127-151 s (schematic) |
+| noise | 3 | 22-24 s | 20-28 s |
+| logic | 1 | 8 s | |
+| faults: trim_string_bends (trimrange at 3 corners), help_tail_one_side (latch at 3 corners) | 1 + 1 | 140 s, 154 s | |
+
 ## Documents
 
-- doc/datasheet.md: the figures, each with the run that made it.
-- doc/design_review.rst: the review of the plan, each finding with its covering test or run.
+- doc/datasheet.md: the reference manual, with every figure and the run that made it.
+- doc/design_review.rst: the reviews of the plan, of the first circuit and of the changed comparator, each finding
+  with its covering test or run.
 - doc/failures.md: design failures seen, their causes and fixes.
+- doc/crossings.md: the blocks at the crossings of the specification's ranges.

@@ -1,12 +1,13 @@
 # sar10 datasheet
 
 sar10 is a 10-bit, 200 kS/s fully differential SAR ADC hard macro on IHP SG13G2 for a wearable ECG and PPG chip.
-Its comparator offset is trimmed on every die by a correction pair in the preamp, driven from a 6-bit rhigh string
-DAC (trim[5:0]).
+The input is sampled on the bottom plates of two binary-weighted cap_cmim arrays through bootstrapped switches,
+and a folded-cascode comparator with a clamped regenerative latch decides each bit. Its offset is trimmed on every
+die by a correction pair in the preamp, a replica of the input pair, driven from a 6-bit rhigh string DAC
+(trim[5:0]), so a trim code moves the threshold one to one.
 
-Every figure below names the run that made it. All are **schematic** simulations (no layout is drawn or extracted
-yet); the rows judged on extracted netlists in the specification are held to the schematic until then, and that
-stands in signoff/pending.
+Every figure below names the run that made it and says whether the comparator in it was extracted from its drawn
+layout or simulated on its schematic. The other blocks are schematics with no layout.
 
 ## Pins
 
@@ -22,7 +23,7 @@ stands in signoff/pending.
 | dout[9:0], valid | out | offset-binary code and a one-cycle strobe |
 | cmp | out | the comparator's decision each cycle, read by the trim procedure in test mode |
 
-## Operating corners
+## Operating conditions
 
 | corner | process | vdd | temperature | resistors, capacitors |
 |---|---|---|---|---|
@@ -30,50 +31,113 @@ stands in signoff/pending.
 | slow | ss | 1.08 V | 0 °C | worst case |
 | fast | ff | 1.32 V | 70 °C | best case |
 
-vref is 1.0 V and ibias 10 µA at every corner.
+vref is 1.0 V and ibias 10 µA at every corner. The crossings of these ranges are in doc/crossings.md.
+
+## Timing
+
+A conversion takes 12 clock cycles. The input is tracked in cycles 0 and 1 and sampled when s_top opens on the
+falling edge of cycle 1. The comparator resets while clk is high; when clk falls it integrates the preamp's
+current on the latch nodes until their common mode closes the window (2.4-4.3 ns), then regenerates, and a
+restoring latch fires about 20-30 ns later and sets the RS latch, which holds the decision until the next one is
+restored. The logic registers it on the rising edge that ends the cycle and switches one split half on each side.
+dout and valid follow one conversion later.
+
+The top plates follow the input through the top-plate switches with a time constant of about 80 ns at slow
+(8.4 ns at tt, 2.9 ns at fast), so the input is sampled that much before s_top opens (an aperture delay). On the
+ramp bench's slope it reads as about 1.1 LSB of offset at slow; at 19 kHz it costs nothing measurable.
+
+In test mode (tm high) the input switches are off, every split pair sits at its mid state and the top plates are
+held at vcm, so the comparator sees its own offset; cen stays high and cmp shows a decision every cycle, valid
+from about 20-30 ns after the falling edge until the next decision is restored. tm and the release of rst_n pass
+two flip-flops, and a tm edge restarts the frame without a valid strobe.
 
 ## Trim procedure
 
-In test mode the tester sets a code, waits 6 clock cycles for the trim filter to settle (over 9 of its time
-constants at slow), counts 32 decisions, and searches the six bits from the top: a trial with at most half ones
-keeps its bit. Finally it keeps whichever of the last code and the next one up has its count nearer half. The
-procedure is sar10/trim.py; in the noiseless simulations one decision stands for the 32.
+In test mode the tester sets a code, waits 6 clock cycles for the trim filters to settle (25 time constants of
+vtrp - vtrn at slow), counts 32 decisions, and searches the six bits from the top: a trial with at most half ones
+keeps its bit. Finally it keeps whichever of the last code and the next one up has its count nearer half, and
+writes it. A die whose threshold lies beyond code 0 or code 63 is reported out of reach (sar10/trim.py,
+TrimResult.in_reach) and is binned. Seven trials of 38 cycles take about 270 cycles, 0.11 ms at 2.4 MHz.
+
+The trim DAC's steps are equal by construction: one string of equal rhigh units, vtrp on coarse taps eight steps
+apart (trim[5:3]) and vtrn on fine taps one step apart around the centre (trim[2:0], inverted), so
+vtrp - vtrn = step x (code - 31.5).
+
+In the noiseless simulations one decision stands for the 32, and the final choice is the code whose trip point
+is nearer zero, which is what the count picks on average; the whole-circuit ramp bench uses the rise of the
+latch nodes' difference during integration for that choice.
 
 ## Results
 
-All figures come from one `signoff run signoff/adc.toml` of `make test` on a clean clone on 2026-12-22 (58 min on
-8 cores), schematic netlists, the specification's three corners.
+Figures marked **extracted** come from `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit
+48c3089 on 2026-12-23, with the comparator extracted from its drawn layout (Magic, capacitance only) and the
+other blocks as schematics. Figures marked **schematic** come from `signoff sim signoff/adc.toml latch noise
+trimrange --schematic` on the same commit, with the comparator's schematic (no wire loads) in its place. The
+trim search and the ramp were not run on the schematic in this pass.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| conversion_tt, conversion: largest ramp code error from the best-fit line | ≤ 2 LSB | 0.45 | 0.88 | 0.45 |
-| ramp gain error | | -0.005 % | -0.069 % | -0.005 % |
-| ramp offset error | | -0.34 LSB | -1.41 LSB | -0.34 LSB |
-| power, core supply and reference (the specification sets it at tt) | ≤ 48 µW | 39.6 | 33.6 | 47.2 |
-| trim code chosen by the ramp bench's test-mode trim | | 31 | 31 | 31 |
-| trim_range: trim reach from mid code, smaller side | ≥ 25 mV | 27.7 | 27.2 | 28.5 |
-| trim steps (all 64 codes, from operating points) | monotonic | 0.882-0.892 mV | 0.865-0.870 mV | 0.897-0.938 mV |
-| correction-to-input gain of the trim | 1 | 0.9999 | 0.9999 | 1.0007 |
-| latch_tau: regeneration time constant | ≤ 1 ns | 0.589 | 0.570 | 0.619 |
-| latch recovery after a -0.5 V residue (finding R8) | decides right | yes | yes | yes |
-| comparator_noise: input-referred rms, an estimate from .noise | ≤ 0.4 mV | 0.285 | 0.244 | 0.342 |
-| trim_offset: offset after trim, 40 mismatch samples | ±1 mV | | 0.01 to 0.85 | 0.02 to 0.85 |
-| offset before trim, same samples | | | -5.6 to +7.7 | -5.6 to +7.7 |
-| logic_bench, logic_reset: failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| figure | limit | tt | slow | fast | kind |
+|---|---|---|---|---|---|
+| ramp error from the best-fit line, 16 codes (LSB) | ≤ 2 | 0.43 | 1.53 | 0.50 | extracted |
+| ramp gain error (%) | | +0.001 | -0.064 | -0.006 | extracted |
+| ramp offset error (LSB) | | -0.15 | -1.03 | +0.03 | extracted |
+| power from the core supply and the reference (µW) | ≤ 48 at tt | 41.6 | 34.8 | 49.8 | extracted |
+| trim code chosen by the ramp's test-mode trim | | 32 | 32 | 32 | extracted |
+| trim range, smaller side (mV) | ≥ 25 | 28.30 | 27.61 | 28.72 | extracted |
+| trim steps, all 64 codes (mV) | | 0.902-0.903 | 0.895 | 0.911-0.918 | extracted |
+| correction-to-input gain of the trim | | 0.9999 | 0.9993 | 0.9999 | extracted |
+| latch regeneration time constant tau (ns) | ≤ 1 | 0.309 | 0.366 | 0.270 | extracted |
+| largest deviation of the tau fit's slopes (%) | | 43 | 46 | 48 | extracted |
+| pre-gain of the integration | | 10.6 | 12.5 | 10.0 | extracted |
+| integration window (ns) | | 3.69 | 3.72 | 3.75 | extracted |
+| smaller cascode headroom, inputs 1-100 mV (V) | | 0.304 | 0.139 | 0.470 | extracted |
+| decision ready after the falling edge (ns) | | 25.7 | 31.4 | 24.8 | extracted |
+| kickback on floating plates over a cycle (µV) | | 5.9 | 7.2 | 4.8 | extracted |
+| recovery after a -0.5 V residue, decision held past the edge | | yes, yes | yes, yes | yes, yes | extracted |
+| comparator noise, input-referred, an estimate from .noise (mV rms) | ≤ 0.4 | 0.263 | 0.236 | 0.309 | extracted |
+| offset after trim, 40 samples (mV) | ±1 | | -0.43 to +0.44 | -0.46 to +0.45 | extracted |
+| offset after trim, mean and sigma of the 40 (mV) | | | +0.06, 0.25 | -0.02, 0.26 | extracted |
+| offset before trim, same samples (mV) | | | -5.5 to +8.7 | -5.8 to +8.4 | extracted |
+| trim range, smaller side (mV) | ≥ 25 | 28.29 | 27.59 | 28.70 | schematic |
+| latch tau (ns), largest slope deviation under 0.6 % | ≤ 1 | 0.408 | 0.497 | 0.382 | schematic |
+| pre-gain of the integration | | 6.4 | 7.8 | 5.7 | schematic |
+| integration window (ns) | | 2.26 | 2.32 | 2.25 | schematic |
+| smaller cascode headroom, inputs 1-100 mV (V) | | 0.336 | 0.182 | 0.486 | schematic |
+| comparator noise, an estimate from .noise (mV rms) | ≤ 0.4 | 0.321 | 0.279 | 0.383 | schematic |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
 
-The trim_offset row stands open in signoff/pending: 10 of its 80 runs stopped once or twice with ngspice's
-'timestep too small' at a latch clock edge and were run again by the bench with a tighter truncation check, and
-signoff voids a run whose output reports such a stop. The range above is of all 80 completed runs. The offset
-before trim is the trimmed trip point plus the trim voltage of the chosen code (the correction pair's gain is
-1.000 within 0.1 %, above). In these noiseless runs the final choice between two codes is a tie, and the lower
-code wins, so every residual is positive and under one step.
+The comparator noise is an estimate: .noise of the preamp alone (its schematic, since the drawn comparator is one
+flat cell) gives the short-circuit noise current into the latch nodes, weighted by the integration window and the
+regeneration of the extracted comparator's own transient, referred to the input by the transconductance, plus
+(n+2)kT/C_L of the latch over the measured pre-gain. The estimate stands only while the measured pre-gain agrees
+with gm t_int / C_L within 15 %.
 
-Not yet characterised: SNDR and the behavioural model, the logic's layout flow, the comparator's layout and
-every extracted figure; each stands in signoff/pending.
+The offset before trim is the trimmed trip point plus the trim voltage of the chosen code (the correction pair's
+gain is 1.000 within 0.1 %, above). The offset after trim is the trip point of the chosen code, the nearer of the
+two codes around the threshold. At slow sample 22 and fast sample 5 the first run stopped with ngspice's
+'timestep too small' and ran through again with a tighter truncation check; signoff voids such runs, so the row
+trim_offset stands open in signoff/pending, and the ranges above include the two reruns. Every one of the 80
+lies within the stretch row's ±0.5 mV.
+
+The ramp's offset at slow is the aperture delay above: the 15 ramp codes fit a line about 1.1 LSB lower than the
+first, flat sample, which the delay does not move. The ramp error at slow (1.53 LSB) is that first code.
+
+Not characterised yet: SNDR and the behavioural model, the model's agreement with the ramp, and the logic's
+layout flow; each stands in signoff/pending.
+
+## Layout
+
+The comparator is drawn by layout/comparator.py from the kit's PCells: the input and correction pairs each a
+common-centroid quad with dummies, the latch pair and clamps interleaved, the differential core mirrored about its
+axis. The cell is 48.4 µm by 185.9 µm, 9,046 µm² (signoff's figure comparator.area_um2), with DRC
+0 and an LVS match in `signoff run signoff/comparator.toml`; the latch nodes carry 7.9 fF of wiring each, 2.3 fF of it
+between them, against the plan's 5 fF.
+
+![Drawn comparator](plots/comparator_layout.png)
 
 ## Plots
 
-Drawn by `python3 scripts/plots.py build/signoff/adc doc/plots` from the same run (schematic).
+Drawn by `python3 scripts/plots.py build/signoff/adc doc/plots` from the CI run named above (extracted
+comparator).
 
 ![Ramp code error, tt](plots/ramp_error.png)
 

@@ -200,6 +200,13 @@ were the same), fewer saved nodes and no idle cycles brought it to 16.5 min at t
 on a loaded machine, against the 12 min aim. About 480 of the remaining 560 PSP devices are the capacitor DAC's
 switches and drivers, the comparator and the bootstrap switches, so what is left to cut is in the product.
 
+**CI still takes about an hour.** The clean-clone `.ci/run` of commit 48c3089 took 61.6 min on 8 cores and 289 min
+of CPU, with other jobs beside it for part of the time; the adc configuration's rows alone took 28 min in the run
+before it. The 80 trim samples (about 105 s of CPU each, some 140 min) and the three whole-circuit ramps (about an
+hour) are most of it. Cause: the trim search is the product procedure, about 75 clock cycles of a comparator and
+trim DAC of some 170 PSP devices and 90 rhigh at reltol 1e-4, and the ramp is still 16-20 min a corner. Fix: none
+yet; CI is over its 30 min aim on 8 cores and would not fit 120 min on 2.
+
 **The logic bench failed in a clean clone.** Verilator could not write into build/logic/verilator. Cause: Verilator
 does not make a missing -Mdir path (checked with a one-line module), and a clean clone has no build/logic.
 Fix: the bench makes the folder first.
