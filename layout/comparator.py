@@ -549,20 +549,20 @@ def floorplan():
     fold_l = [P(0.25, 5, 1, 'ncasc', 'ncasc', 'vdd'), P(1, 2, 1, 'nfold', 'nfold', 'vdd'),
               P(4, 2, 2, 'sp', 'nfold', 'vdd'), P(4, 2, 2, 'sn', 'nfold', 'vdd')]
     fold = Row('fold', 'p', fold_l, mirror(fold_l, False))
-    # input pair quad a b b a over b a a b, dummies at the ends; anti-collapse clamps outside
-    in_a = Row('in_a', 'n', [N(0.5, 4, 1, 'vdd', 'vdd', 'sp'), dummy(4, 0.5), N(4, 0.5, 1, 'sp', 'inp', 'taili'),
-                             N(4, 0.5, 1, 'sn', 'inn', 'taili')],
-               [N(0.5, 4, 1, 'vdd', 'vdd', 'sn'), dummy(4, 0.5), N(4, 0.5, 1, 'sp', 'inp', 'taili'),
-                N(4, 0.5, 1, 'sn', 'inn', 'taili')])
-    in_b = Row('in_b', 'n', [dummy(4, 0.5), N(4, 0.5, 1, 'sn', 'inn', 'taili'), N(4, 0.5, 1, 'sp', 'inp', 'taili')],
-               [dummy(4, 0.5), N(4, 0.5, 1, 'sn', 'inn', 'taili'), N(4, 0.5, 1, 'sp', 'inp', 'taili')])
-    # correction pair quad, neutralisation devices outside
-    cor_a = Row('cor_a', 'n', [N(8, 0.5, 2, 'sn', 'vtrp', 'sn'), dummy(4, 0.5), N(4, 0.5, 1, 'sp', 'vtrp', 'tailc'),
-                               N(4, 0.5, 1, 'sn', 'vtrn', 'tailc')],
-                [N(8, 0.5, 2, 'sp', 'vtrn', 'sp'), dummy(4, 0.5), N(4, 0.5, 1, 'sp', 'vtrp', 'tailc'),
-                 N(4, 0.5, 1, 'sn', 'vtrn', 'tailc')])
-    cor_b = Row('cor_b', 'n', [dummy(4, 0.5), N(4, 0.5, 1, 'sn', 'vtrn', 'tailc'), N(4, 0.5, 1, 'sp', 'vtrp', 'tailc')],
-                [dummy(4, 0.5), N(4, 0.5, 1, 'sn', 'vtrn', 'tailc'), N(4, 0.5, 1, 'sp', 'vtrp', 'tailc')])
+    # a pair's quad: a b b a over b a a b, dummies at the ends, one device of its own outside on each side
+    def quad(name, gate_p, gate_n, tail, outside_left, outside_right):
+        def a():
+            return [dummy(4, 0.5), N(4, 0.5, 1, 'sp', gate_p, tail), N(4, 0.5, 1, 'sn', gate_n, tail)]
+
+        def b():
+            return [dummy(4, 0.5), N(4, 0.5, 1, 'sn', gate_n, tail), N(4, 0.5, 1, 'sp', gate_p, tail)]
+
+        return (Row(name + '_a', 'n', [outside_left] + a(), [outside_right] + a()),
+                Row(name + '_b', 'n', b(), b()))
+
+    # input pair with the anti-collapse clamps outside, correction pair with the neutralisation devices outside
+    in_a, in_b = quad('in', 'inp', 'inn', 'taili', N(0.5, 4, 1, 'vdd', 'vdd', 'sp'), N(0.5, 4, 1, 'vdd', 'vdd', 'sn'))
+    cor_a, cor_b = quad('cor', 'vtrp', 'vtrn', 'tailc', N(8, 0.5, 2, 'sn', 'vtrp', 'sn'), N(8, 0.5, 2, 'sp', 'vtrn', 'sp'))
     # bias: reference diode and its filter, mirror devices
     bias_a = Row('bias_a', 'n', mid=[Res(0.5, 18, 'ibias', 'nbias'), N(20, 4, 5, 'ibias', 'ibias', 'vss')])
     bias_b = Row('bias_b', 'n', mid=[N(12, 4, 3, 'taili', 'nbias', 'vss'), N(12, 4, 3, 'tailc', 'nbias', 'vss'),
