@@ -38,9 +38,11 @@ Figures of `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commi
 run), with the comparator extracted from its drawn layout and the other blocks as schematics, and of
 `signoff sim signoff/adc.toml latch noise trimrange --schematic` on the same commit (schematic run), which
 simulates the comparator's schematic, without wire loads, in its place. The ramp and trim benches were not run on
-the schematic in this pass. It ended SIGNOFF OPEN: every failing row is in signoff/pending.
+the schematic in this pass. The CI run of signoff/adc.toml ended SIGNOFF OPEN: every failing row is in
+signoff/pending.
 `signoff run signoff/comparator.toml` on the comparator alone ended SIGNOFF PASS (DRC 0, LVS match, latch_tau on
-the extraction).
+the extraction). The commits after 48c3089 change documents, the crossings' configuration and the layout
+script's code, not the drawn cell (an XOR of the two layouts is empty and the extraction is the same).
 
 | row | limit | schematic tt / slow / fast | extracted tt / slow / fast |
 |---|---|---|---|
