@@ -81,11 +81,11 @@ the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everyt
 its reason, in signoff/pending; that list is printed by every run and holds every row, cell and fault of the
 specification that is not met or not built yet.
 
-The whole `.ci/run` of that commit took 61.6 min on this 8-core machine (289 min of CPU). For about 25 min of it
-a second copy of the same CI and the crossings' runs shared the machine, so the wall times below read high; the
-first clean-clone run of the same benches (commit 6ecd239, stopped by a deck error in the noise bench) finished the
-adc configuration's rows in 28 min. CI is therefore over its 30 min aim on 8 cores, and its 289 CPU minutes would
-not fit the 120 min limit on a 2-core machine.
+The whole `.ci/run` of the final commit, on a clean clone with shared/ beside it and nothing else running, took
+38.0 min on this 8-core machine (253 min of CPU) and exited 0, with the same figures as above. CI is therefore
+over its 30 min aim on 8 cores, and its CPU would not fit the 120 min limit on a 2-core machine. The wall times
+below are from the earlier run of 48c3089, during about 25 min of which other jobs shared the machine, so they
+read high.
 
 | bench | runs in CI | wall time a run in the CI run | CPU a run, one run alone while designing |
 |---|---|---|---|
