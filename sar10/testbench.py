@@ -77,7 +77,7 @@ class ClockedTester:
 
     def settle(self) -> None:
         """Wait until the applied code has stood for the procedure's settle wait."""
-        self.wait(max(0, trim.SETTLE_CYCLES - (self.cycle - self.changed)))
+        self.advance(max(0, trim.SETTLE_CYCLES - (self.cycle - self.changed)))
 
     def wait(self, cycles: int) -> None:
         self.advance(cycles)
