@@ -1,10 +1,12 @@
 import sys
 
 from sar10 import trim
-from sar10.testbench import READ_AHEAD, OffsetBench, attempts, comparator_body, open_session
+from sar10.testbench import OffsetBench, attempts, comparator_body, open_session
 
-# a trimmed part is within one 0.89 mV step; the search widens fourfold if not
-AFTER_SPAN = 0.002
+# the first candidate's trip point lies within a 0.9 mV step of zero; the second is searched about the trip point
+# that its trim voltage predicts
+FIRST_SPANS = (1e-3, 4e-3)
+NEXT_SPANS = (1e-4, 4e-4, 2e-3)
 
 
 def measure(trtol: float | None) -> tuple[trim.TrimResult, float, float]:
@@ -15,15 +17,15 @@ def measure(trtol: float | None) -> tuple[trim.TrimResult, float, float]:
         bench = OffsetBench(session, float(env["SIGNOFF_VDD"]), "outp")
         bench.shorted()
         result = trim.search(
-            bench, count=trim.SIMULATION_COUNT, trip_point=lambda code: bench.threshold(code, AFTER_SPAN)
+            bench,
+            count=trim.SIMULATION_COUNT,
+            trip_point=lambda code: bench.threshold(code, NEXT_SPANS if bench.trips else FIRST_SPANS),
         )
-        after = result.trip_points[result.code]
-        bench.settle()
 
         # the correction pair moves the trip point by the trim voltage, one to one, so the untrimmed offset is
         # the trimmed trip point plus the trim voltage of the chosen code
-        instant = session.time - READ_AHEAD
-        before = after + session.value_at("v(vtrp)", instant) - session.value_at("v(vtrn)", instant)
+        after, volts = bench.trips[result.code]
+        before = after + volts
     finally:
         session.close()
     return result, before, after

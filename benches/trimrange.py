@@ -25,7 +25,9 @@ def end_thresholds(trtol: float | None) -> tuple[dict[int, float], dict]:
     session, env = open_session(name, comparator_body(trtol))
     try:
         bench = OffsetBench(session, float(env["SIGNOFF_VDD"]), "outp")
-        return {code: bench.threshold(code, 0.04) for code in (0, 31, 32, 63)}, env
+        # each later code is searched about the trip point that the last one and the trim voltage predict
+        spans = {0: (0.04,), 31: (2e-3, 8e-3, 0.04), 32: (1e-4, 4e-4, 2e-3), 63: (2e-3, 8e-3, 0.04)}
+        return {code: bench.threshold(code, spans[code]) for code in spans}, env
     finally:
         session.close()
 

@@ -10,8 +10,9 @@ xp2 top_on top_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 * minimum length leaks least: 0.77 nA at fast 70 C with the plate at 0 V, 32 kohm at slow near vcm
 xtop top top_on vcm vss sg13_lv_nmos w=1.2u l=0.13u
 * the pmos pulls a plate that jumped above vcm back at the start of tracking, where the nmos has only 0.58 V
-* of gate drive at slow; off with its gate at vdd it leaks only through its junctions
-xtopp top top_b vcm vdd sg13_lv_pmos w=8u l=0.13u
+* of gate drive at slow; l = 0.25 um, because the kit's shortest pmos has the higher threshold (19 against
+* 11 kohm at slow near vcm) and leaks 0.9 against 0.16 nA at ff 1.08 V 70 C with the plate at 1 V
+xtopp top top_b vcm vdd sg13_lv_pmos w=8u l=0.25u
 .ends cdac_topswitch
 
 .subckt cdac top bus vcm s_in s_top b8u b8l b7u b7l b6u b6l b5u b5l b4u b4l b3u b3l b2u b2l b1u b1l b0 vref vdd vss

@@ -1,30 +1,18 @@
 .subckt trimdac trim5 trim4 trim3 trim2 trim1 trim0 vtrp vtrn vcm vref vdd vss
 
-* bit buffers, sel follows the pin
-xbn0 sel0_n trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbp0 sel0_n trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcn0 sel0 sel0_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcp0 sel0 sel0_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbn1 sel1_n trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbp1 sel1_n trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcn1 sel1 sel1_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcp1 sel1 sel1_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbn2 sel2_n trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbp2 sel2_n trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcn2 sel2 sel2_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcp2 sel2 sel2_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbn3 sel3_n trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbp3 sel3_n trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcn3 sel3 sel3_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcp3 sel3 sel3_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbn4 sel4_n trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbp4 sel4_n trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcn4 sel4 sel4_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcp4 sel4 sel4_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbn5 sel5_n trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbp5 sel5_n trim5 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcn5 sel5 sel5_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcp5 sel5 sel5_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+* pin inverters
+xbn0 trim0_n trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp0 trim0_n trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbn1 trim1_n trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp1 trim1_n trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbn2 trim2_n trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp2 trim2_n trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbn3 trim3_n trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp3 trim3_n trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbn4 trim4_n trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp4 trim4_n trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbn5 trim5_n trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp5 trim5_n trim5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * string, 56 steps of 0.89 mV centred on vref/2, every step the same unit resistor
 * vtrp taps s0 to s56, 8 steps apart; vtrn taps s24h to s31h, one step apart and half a step off that grid,
@@ -113,64 +101,37 @@ xr1 s1 s0 vss rhigh w=8u l=2.6u
 xrbot s0 vss vss rhigh w=0.5u l=75.7u
 
 * vtrp: 8:1 tree on the coarse taps by trim5:3; l = 1 um keeps leakage and injection off the filter
-xnp0_0e s0 sel3_n p0_0 vss sg13_lv_nmos w=1u l=1u
-xpp0_0e s0 sel3 p0_0 vdd sg13_lv_pmos w=2u l=1u
-xnp0_0o s8 sel3 p0_0 vss sg13_lv_nmos w=1u l=1u
-xpp0_0o s8 sel3_n p0_0 vdd sg13_lv_pmos w=2u l=1u
-xnp0_1e s16 sel3_n p0_1 vss sg13_lv_nmos w=1u l=1u
-xpp0_1e s16 sel3 p0_1 vdd sg13_lv_pmos w=2u l=1u
-xnp0_1o s24 sel3 p0_1 vss sg13_lv_nmos w=1u l=1u
-xpp0_1o s24 sel3_n p0_1 vdd sg13_lv_pmos w=2u l=1u
-xnp0_2e s32 sel3_n p0_2 vss sg13_lv_nmos w=1u l=1u
-xpp0_2e s32 sel3 p0_2 vdd sg13_lv_pmos w=2u l=1u
-xnp0_2o s40 sel3 p0_2 vss sg13_lv_nmos w=1u l=1u
-xpp0_2o s40 sel3_n p0_2 vdd sg13_lv_pmos w=2u l=1u
-xnp0_3e s48 sel3_n p0_3 vss sg13_lv_nmos w=1u l=1u
-xpp0_3e s48 sel3 p0_3 vdd sg13_lv_pmos w=2u l=1u
-xnp0_3o s56 sel3 p0_3 vss sg13_lv_nmos w=1u l=1u
-xpp0_3o s56 sel3_n p0_3 vdd sg13_lv_pmos w=2u l=1u
-xnp1_0e p0_0 sel4_n p1_0 vss sg13_lv_nmos w=1u l=1u
-xpp1_0e p0_0 sel4 p1_0 vdd sg13_lv_pmos w=2u l=1u
-xnp1_0o p0_1 sel4 p1_0 vss sg13_lv_nmos w=1u l=1u
-xpp1_0o p0_1 sel4_n p1_0 vdd sg13_lv_pmos w=2u l=1u
-xnp1_1e p0_2 sel4_n p1_1 vss sg13_lv_nmos w=1u l=1u
-xpp1_1e p0_2 sel4 p1_1 vdd sg13_lv_pmos w=2u l=1u
-xnp1_1o p0_3 sel4 p1_1 vss sg13_lv_nmos w=1u l=1u
-xpp1_1o p0_3 sel4_n p1_1 vdd sg13_lv_pmos w=2u l=1u
-xnp2_0e p1_0 sel5_n vtrp vss sg13_lv_nmos w=1u l=1u
-xpp2_0e p1_0 sel5 vtrp vdd sg13_lv_pmos w=2u l=1u
-xnp2_0o p1_1 sel5 vtrp vss sg13_lv_nmos w=1u l=1u
-xpp2_0o p1_1 sel5_n vtrp vdd sg13_lv_pmos w=2u l=1u
+* nmos only: near 0.5 V a pmos of twice the width conducts 1/20 of the nmos at slow
+xnp0_0e s0 trim3_n p0_0 vss sg13_lv_nmos w=1u l=1u
+xnp0_0o s8 trim3 p0_0 vss sg13_lv_nmos w=1u l=1u
+xnp0_1e s16 trim3_n p0_1 vss sg13_lv_nmos w=1u l=1u
+xnp0_1o s24 trim3 p0_1 vss sg13_lv_nmos w=1u l=1u
+xnp0_2e s32 trim3_n p0_2 vss sg13_lv_nmos w=1u l=1u
+xnp0_2o s40 trim3 p0_2 vss sg13_lv_nmos w=1u l=1u
+xnp0_3e s48 trim3_n p0_3 vss sg13_lv_nmos w=1u l=1u
+xnp0_3o s56 trim3 p0_3 vss sg13_lv_nmos w=1u l=1u
+xnp1_0e p0_0 trim4_n p1_0 vss sg13_lv_nmos w=1u l=1u
+xnp1_0o p0_1 trim4 p1_0 vss sg13_lv_nmos w=1u l=1u
+xnp1_1e p0_2 trim4_n p1_1 vss sg13_lv_nmos w=1u l=1u
+xnp1_1o p0_3 trim4 p1_1 vss sg13_lv_nmos w=1u l=1u
+xnp2_0e p1_0 trim5_n vtrp vss sg13_lv_nmos w=1u l=1u
+xnp2_0o p1_1 trim5 vtrp vss sg13_lv_nmos w=1u l=1u
 
 * vtrn: the same tree on the fine taps by trim2:0; they run down the string, so vtrp - vtrn = (code - 31.5) steps
-xnn0_0e s31h sel0_n n0_0 vss sg13_lv_nmos w=1u l=1u
-xpn0_0e s31h sel0 n0_0 vdd sg13_lv_pmos w=2u l=1u
-xnn0_0o s30h sel0 n0_0 vss sg13_lv_nmos w=1u l=1u
-xpn0_0o s30h sel0_n n0_0 vdd sg13_lv_pmos w=2u l=1u
-xnn0_1e s29h sel0_n n0_1 vss sg13_lv_nmos w=1u l=1u
-xpn0_1e s29h sel0 n0_1 vdd sg13_lv_pmos w=2u l=1u
-xnn0_1o s28h sel0 n0_1 vss sg13_lv_nmos w=1u l=1u
-xpn0_1o s28h sel0_n n0_1 vdd sg13_lv_pmos w=2u l=1u
-xnn0_2e s27h sel0_n n0_2 vss sg13_lv_nmos w=1u l=1u
-xpn0_2e s27h sel0 n0_2 vdd sg13_lv_pmos w=2u l=1u
-xnn0_2o s26h sel0 n0_2 vss sg13_lv_nmos w=1u l=1u
-xpn0_2o s26h sel0_n n0_2 vdd sg13_lv_pmos w=2u l=1u
-xnn0_3e s25h sel0_n n0_3 vss sg13_lv_nmos w=1u l=1u
-xpn0_3e s25h sel0 n0_3 vdd sg13_lv_pmos w=2u l=1u
-xnn0_3o s24h sel0 n0_3 vss sg13_lv_nmos w=1u l=1u
-xpn0_3o s24h sel0_n n0_3 vdd sg13_lv_pmos w=2u l=1u
-xnn1_0e n0_0 sel1_n n1_0 vss sg13_lv_nmos w=1u l=1u
-xpn1_0e n0_0 sel1 n1_0 vdd sg13_lv_pmos w=2u l=1u
-xnn1_0o n0_1 sel1 n1_0 vss sg13_lv_nmos w=1u l=1u
-xpn1_0o n0_1 sel1_n n1_0 vdd sg13_lv_pmos w=2u l=1u
-xnn1_1e n0_2 sel1_n n1_1 vss sg13_lv_nmos w=1u l=1u
-xpn1_1e n0_2 sel1 n1_1 vdd sg13_lv_pmos w=2u l=1u
-xnn1_1o n0_3 sel1 n1_1 vss sg13_lv_nmos w=1u l=1u
-xpn1_1o n0_3 sel1_n n1_1 vdd sg13_lv_pmos w=2u l=1u
-xnn2_0e n1_0 sel2_n vtrn vss sg13_lv_nmos w=1u l=1u
-xpn2_0e n1_0 sel2 vtrn vdd sg13_lv_pmos w=2u l=1u
-xnn2_0o n1_1 sel2 vtrn vss sg13_lv_nmos w=1u l=1u
-xpn2_0o n1_1 sel2_n vtrn vdd sg13_lv_pmos w=2u l=1u
+xnn0_0e s31h trim0_n n0_0 vss sg13_lv_nmos w=1u l=1u
+xnn0_0o s30h trim0 n0_0 vss sg13_lv_nmos w=1u l=1u
+xnn0_1e s29h trim0_n n0_1 vss sg13_lv_nmos w=1u l=1u
+xnn0_1o s28h trim0 n0_1 vss sg13_lv_nmos w=1u l=1u
+xnn0_2e s27h trim0_n n0_2 vss sg13_lv_nmos w=1u l=1u
+xnn0_2o s26h trim0 n0_2 vss sg13_lv_nmos w=1u l=1u
+xnn0_3e s25h trim0_n n0_3 vss sg13_lv_nmos w=1u l=1u
+xnn0_3o s24h trim0 n0_3 vss sg13_lv_nmos w=1u l=1u
+xnn1_0e n0_0 trim1_n n1_0 vss sg13_lv_nmos w=1u l=1u
+xnn1_0o n0_1 trim1 n1_0 vss sg13_lv_nmos w=1u l=1u
+xnn1_1e n0_2 trim1_n n1_1 vss sg13_lv_nmos w=1u l=1u
+xnn1_1o n0_3 trim1 n1_1 vss sg13_lv_nmos w=1u l=1u
+xnn2_0e n1_0 trim2_n vtrn vss sg13_lv_nmos w=1u l=1u
+xnn2_0o n1_1 trim2 vtrn vss sg13_lv_nmos w=1u l=1u
 
 * matched filters on the outputs
 xcfp vtrp vss cap_cmim w=36.5u l=36.5u $ 2 pF, string noise under 0.05 mV

@@ -73,10 +73,12 @@ part is not built yet, the row says so and the part stands in ``signoff/pending`
    * - R9
      - Two cycles a trial leave 9-16 % of a 30 mV trim step on the filtered vtrp, so a die lands 1.4 mV off.
      - Breaks a binding row and the tester procedure
-     - The procedure waits a named number of cycles after each code change (``SETTLE_CYCLES`` = 6, over 9 time
-       constants of the filter at slow).
-     - ``tests/test_trim.py`` with a synthetic comparator lagging by the filter's time constant (a one-cycle wait
-       lands wrong there); ``ramp`` trims the whole circuit in one transient with the real filter.
+     - The procedure waits a named number of cycles after each code change (``SETTLE_CYCLES`` = 3, about 10 time
+       constants of vtrp - vtrn at slow, with a common-mode tail that leaves under 40 uV after a 28 mV step).
+     - ``tests/test_trim.py`` with a synthetic comparator lagging as the trim DAC's transient at slow does, fast
+       part and tail (a one-cycle wait lands outside the band there); ``trim`` at slow chose the same codes with
+       waits of 3 and 6 cycles on eight samples; ``ramp`` trims the whole circuit in one transient with the real
+       filter.
    * - R10
      - One decision a trial with 0.27 mV of noise misreads 7 % of trials near the threshold; about 3.5 % of dies
        end outside 1 mV on a tester.
@@ -118,14 +120,14 @@ its failing case, severity, fix and covering test or run.
      - CI took 58-60 min on 8 cores and the whole-circuit ramp 42 min of CPU at tt; device evaluation follows the
        PSP count, and the trim DAC's 64:1 tree held 252 of the macro's ~780 devices.
      - Breaks CI
-     - The trim DAC's 64:1 tree became two 8:1 trees (vtrp on coarse taps eight steps apart, vtrn on fine taps one step apart): 80 PSP devices in place of 300. Each binary weight of the capacitor DAC is one cap_cmim of its units' area and perimeter. The whole-circuit ramp runs at reltol 1e-3, saves fewer nodes and skips idle cycles.
-     - Each bench's CPU time from the CI run, in the README. The ramp's 16 codes at tt were the same before and after these changes with the same comparator. The ramp remains above its 12 min aim (see Design failures, Run time).
+     - The trim DAC's 64:1 tree became two 8:1 trees of NMOS switches (vtrp on coarse taps eight steps apart, vtrn on fine taps one step apart): 40 PSP devices in place of 300. Each binary weight of the capacitor DAC is one cap_cmim of its units' area and perimeter. The whole-circuit ramp runs at reltol 1e-3, saves fewer nodes and skips idle cycles. The trim procedure waits 3 cycles a code (R9), and the benches' threshold searches start about a predicted trip point.
+     - Each bench's CPU time from the CI run, in the README. The ramp's 16 codes at tt were the same before and after these changes. The ramp remains above its 12 min aim (see Design failures, Run time).
    * - C2
      - 10 of 80 trim runs and one whole-circuit window stopped with 'timestep too small' at latch release or when
        the restoring latch fired; the NAND RS latch started balanced, and the latch's reset and tail switches moved
        together.
      - Breaks the check of a binding row
-     - The reset switch opens only once the tail is off (reset = tailon AND window). The RS latch is of NOR gates, set and reset by the restoring latch's outputs, which are never both high, and forced by cen low, so no run starts it balanced. Three screens of 40 samples were recorded (Design failures, Comparator); stops remain at fast, so the trim benches keep a retry with a tighter truncation check and trim_offset stands in signoff/pending with a reason that starts with 'tool:'.
+     - The reset switch opens only once the tail is off (reset = tailon AND window). The RS latch is of NOR gates, set and reset by the restoring latch's outputs, which are never both high, and forced by cen low, so no run starts it balanced. Three screens of 40 samples were recorded (Design failures, Comparator); stops remain, about one run in forty at slow and at fast, so the trim benches keep a retry with a tighter truncation check and trim_offset stands in signoff/pending with a reason that starts with 'tool:'.
      - ``trim`` at slow and fast, 40 samples each, and ``trimrange``: every stop is printed, and signoff voids the run.
    * - C3
      - The integration window had no bound: at slow the latch nodes ended 0.097 V below the summing node, and 2 fF
@@ -174,8 +176,8 @@ its failing case, severity, fix and covering test or run.
      - At ff 1.08 V 70 C the top-plate PMOS leaks 0.9-2 nA with its plate near 1 V; the hold deck covered only the
        NMOS with the plate at 0 V.
      - Degrades margin
-     - The hold deck covers both polarities, the plate near 0 V (NMOS leaking) and near 1 V (PMOS leaking), at fast and at ff 1.08 V 70 C, and prints both and their sum.
-     - ``hold`` deck: at ff 1.08 V 70 C the two droops add to 0.126 LSB, over the plan's 0.1 LSB (doc/crossings.md).
+     - The hold deck covers both polarities, the plate near 0 V (NMOS leaking) and near 1 V (PMOS leaking), at fast and at ff 1.08 V 70 C, and prints both and their sum. The PMOS is 0.25 um long instead of the minimum, which leaks a fifth as much there and conducts better at slow.
+     - ``hold`` deck at fast and in ``make crossings`` at ff 1.08 V 70 C (doc/crossings.md); ``stress`` prints the plate's deviation from vcm after a full-scale jump at slow.
    * - C11
      - ``make convert`` ended with make Error 1 because the ramp bench prints no model_mad_lsb.
      - Breaks the main command

@@ -158,6 +158,8 @@ class OffsetBench(ClockedTester):
         super().__init__(*args, **kwargs)
         # plate difference at each trial's sampling instant, by the source setting that made it
         self.plates: dict[float, float] = {}
+        # trip point and trim voltage of each code measured, in the order measured
+        self.trips: dict[int, tuple[float, float]] = {}
 
     def differential(self, volts: float) -> int:
         self.session.alter("vinp", volts / 2)
@@ -170,16 +172,30 @@ class OffsetBench(ClockedTester):
         self.plates[volts] = self.session.value_at("v(inp)", instant) - self.session.value_at("v(inn)", instant)
         return decision
 
-    def threshold(self, code: int, span: float) -> float:
+    def trim_voltage(self) -> float:
+        instant = self.session.time - READ_AHEAD
+        return self.session.value_at("v(vtrp)", instant) - self.session.value_at("v(vtrn)", instant)
+
+    def threshold(self, code: int, spans: tuple[float, ...]) -> float:
+        """Trip point at code, searched within each span in turn about a centre. The centre is zero for the first
+        code, and for a later one the last trip point moved against the change of trim voltage, since a positive
+        trim voltage acts like a positive input, one to one."""
         self.apply(code)
         self.settle()
-        for limit in (span, 4 * span):
+        volts = self.trim_voltage()
+        centre = 0.0
+        if self.trips:
+            last_trip, last_volts = list(self.trips.values())[-1]
+            centre = last_trip - (volts - last_volts)
+        for span in spans:
             try:
-                low, high = tripsearch.bracket(self.differential, -limit, limit, RESOLUTION)
+                low, high = tripsearch.bracket(self.differential, centre - span, centre + span, RESOLUTION)
             except ValueError:
                 continue
-            return 0.5 * (self.plates[low] + self.plates[high])
-        raise SimulationError(f"no threshold within +-{4 * span} V at code {code}")
+            trip = 0.5 * (self.plates[low] + self.plates[high])
+            self.trips[code] = (trip, volts)
+            return trip
+        raise SimulationError(f"no threshold within {centre:+.6f} +- {spans[-1]} V at code {code}")
 
     def shorted(self) -> None:
         self.session.alter("vinp", 0.0)

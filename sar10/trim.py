@@ -10,9 +10,10 @@ from typing import Callable, Protocol
 BITS = 6
 CODES = 1 << BITS
 
-# vtrp - vtrn settles with about 0.1 us at slow, and the pair's common mode, which the correction pair's own
-# tail rejects, with about 0.94 us; 6 cycles of 416.7 ns are 25 and 2.7 time constants
-SETTLE_CYCLES = 6
+# after a 28 mV step at slow, vtrp - vtrn is within 0.9 mV after one cycle and within 40 uV after three, the rest
+# a tail that follows the string's common mode (0.9 us); three cycles leave a decision wrong only within 40 uV of
+# a code's trip point, where either side of it trims as well
+SETTLE_CYCLES = 3
 
 # one decision a trial is enough in a noiseless simulation; a tester counts at least 32
 TESTER_COUNT = 32
@@ -77,10 +78,11 @@ def search(
         if 2 * ones <= count:
             code = trial
 
-    # the threshold lies between code and code + 1
+    # the threshold lies between code and code + 1; a choice by trip points needs a count only at code 0, to
+    # tell a die beyond the reach
     candidates = [code] + ([code + 1] if code + 1 < CODES else [])
     for candidate in candidates:
-        if candidate not in result.counts:
+        if candidate not in result.counts and (trip_point is None or candidate == 0):
             result.counts[candidate] = count_ones(tester, candidate, count, settle_cycles)
 
     # mostly ones at code 0, or mostly zeros at code 63: no code brackets the threshold

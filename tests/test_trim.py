@@ -11,18 +11,26 @@ STEP = 0.889e-3
 class SyntheticPart:
     """A comparator with a known offset, trimmed 1:1 by a string of 0.889 mV steps centred between codes 31 and 32.
 
-    The trim voltage follows a code change with a first-order lag of tau cycles, and each decision may carry
-    seeded Gaussian noise.
+    After a code change the trim voltage settles with a lag of tau cycles, and a share of the step with a slower
+    tail, as the string's common mode does; each decision may carry seeded Gaussian noise.
     """
 
-    def __init__(self, offset, tau_cycles=0.0, noise=0.0, seed=1):
+    def __init__(self, offset, tau_cycles=0.0, noise=0.0, seed=1, tail_share=0.0, tail_cycles=1.0):
         self.offset = offset
         self.tau = tau_cycles
+        self.tail_share = tail_share
+        self.tail_tau = tail_cycles
         self.noise = noise
         self.random = np.random.default_rng(seed)
         self.target = self.volts(32)
-        self.applied = self.target
+        # what is still to settle, in the fast lag and in the tail
+        self.fast = 0.0
+        self.slow = 0.0
         self.log = []
+
+    @property
+    def applied(self):
+        return self.target - self.fast - self.slow
 
     @staticmethod
     def volts(code):
@@ -30,13 +38,14 @@ class SyntheticPart:
 
     def apply(self, code):
         self.log.append(("apply", code))
+        step = self.volts(code) - self.target
         self.target = self.volts(code)
+        self.fast += step * (1 - self.tail_share)
+        self.slow += step * self.tail_share
 
     def advance(self, cycles):
-        if self.tau == 0:
-            self.applied = self.target
-        else:
-            self.applied = self.target + (self.applied - self.target) * math.exp(-cycles / self.tau)
+        self.fast = 0.0 if self.tau == 0 else self.fast * math.exp(-cycles / self.tau)
+        self.slow *= math.exp(-cycles / self.tail_tau)
 
     def wait(self, cycles):
         self.log.append(("wait", cycles))
@@ -52,6 +61,10 @@ class SyntheticPart:
 
     def residual(self, code):
         return self.offset + self.volts(code)
+
+
+# the trim DAC at slow after a 28 mV step: 2.7 % left after one cycle, and a 1 % tail of 0.9 us
+SLOW_DAC = {"tau_cycles": 0.28, "tail_share": 0.01, "tail_cycles": 2.2}
 
 
 def expected_code(offset):
@@ -86,19 +99,23 @@ def test_every_trial_waits_the_settle_count_before_deciding():
 
 
 def test_settle_wait_covers_the_filter_lag():
-    # tau of 0.62 cycles is the vtrp filter at slow; a one-cycle wait must go wrong somewhere
-    offsets = np.linspace(-25e-3, 25e-3, 101)
-    settled = [trim.search(SyntheticPart(o, tau_cycles=0.62), count=1).code for o in offsets]
-    assert settled == [expected_code(o) for o in offsets]
-    hurried = [trim.search(SyntheticPart(o, tau_cycles=0.62), count=1, settle_cycles=1).code for o in offsets]
-    assert hurried != settled
+    # a decision goes wrong only near a trip point, so the code lands just outside the band below the threshold;
+    # after three cycles by under 20 uV on this grid of dies, after one by more
+    offsets = np.linspace(-25e-3, 25e-3, 401)
+    for settle, good in ((trim.SETTLE_CYCLES, True), (1, False)):
+        residuals = np.array(
+            [SyntheticPart(o, **SLOW_DAC).residual(trim.search(SyntheticPart(o, **SLOW_DAC), count=1,
+                                                                settle_cycles=settle).code) for o in offsets]
+        )
+        inside = np.all((residuals > -STEP - 20e-6) & (residuals <= 20e-6))
+        assert inside == good
 
 
 def test_counting_keeps_every_noisy_die_within_one_millivolt():
     random = np.random.default_rng(7)
     residuals = []
     for die in range(300):
-        part = SyntheticPart(random.uniform(-25e-3, 25e-3), tau_cycles=0.62, noise=0.27e-3, seed=die)
+        part = SyntheticPart(random.uniform(-25e-3, 25e-3), noise=0.27e-3, seed=die, **SLOW_DAC)
         result = trim.search(part, count=trim.TESTER_COUNT)
         residuals.append(part.residual(result.code))
     residuals = np.abs(residuals)

@@ -53,15 +53,18 @@ two flip-flops, and a tm edge restarts the frame without a valid strobe.
 
 ## Trim procedure
 
-In test mode the tester sets a code, waits 6 clock cycles for the trim filters to settle (25 time constants of
-vtrp - vtrn at slow), counts 32 decisions, and searches the six bits from the top: a trial with at most half ones
-keeps its bit. Finally it keeps whichever of the last code and the next one up has its count nearer half, and
-writes it. A die whose threshold lies beyond code 0 or code 63 is reported out of reach (sar10/trim.py,
-TrimResult.in_reach) and is binned. Seven trials of 38 cycles take about 270 cycles, 0.11 ms at 2.4 MHz.
+In test mode the tester sets a code, waits 3 clock cycles for the trim filters to settle (vtrp - vtrn within
+40 µV of its final value after a 28 mV step at slow), counts 32 decisions, and searches the six bits from the top:
+a trial with at most half ones keeps its bit. Finally it keeps whichever of the last code and the next one up has
+its count nearer half, and writes it. A die whose threshold lies beyond code 0 or code 63 is reported out of reach
+(sar10/trim.py, TrimResult.in_reach) and is binned. Seven trials of 35 cycles take about 250 cycles, 0.10 ms at
+2.4 MHz.
 
 The trim DAC's steps are equal by construction: one string of equal rhigh units, vtrp on coarse taps eight steps
 apart (trim[5:3]) and vtrn on fine taps one step apart around the centre (trim[2:0], inverted), so
-vtrp - vtrn = step x (code - 31.5).
+vtrp - vtrn = step x (code - 31.5). Each side is an 8:1 tree of NMOS switches (l = 1 µm), since at taps near 0.5 V
+a PMOS would add little conductance, and the trim pins drive the switches directly, through one inverter for the
+complement.
 
 In the noiseless simulations one decision stands for the 32, and the final choice is the code whose trip point
 is nearer zero, which is what the count picks on average; the whole-circuit ramp bench uses the rise of the

@@ -14,7 +14,8 @@ and its channel charge was pushed onto the small guard node. Fix: a minimum-size
 
 **Top plate 180 mV above vcm at the sampling instant (slow).** Cause: an NMOS-only top-plate switch has 0.58 V of
 gate drive with its source at vcm at slow, and a plate pushed above vcm slewed back too slowly. Fix: an 8 um PMOS in
-parallel. The residue is now 0.26 mV after a full-scale jump. The NMOS stays at 1.2 um for leakage.
+parallel. The residue was then 0.26 mV after a full-scale jump (0.04 mV since the PMOS was lengthened, below). The
+NMOS stays at 1.2 um for leakage.
 
 **Hold droop changed with the time step (0.039, 0.066, 0.092 LSB at 4, 0.5, 1 ns).** Cause: ngspice does not keep
 the charge of a floating node tied to 512 cap_cmim units well enough (each unit has a 55 mohm series resistor);
@@ -63,12 +64,15 @@ fast). The converter samples the input that much before s_top opens, while the r
 s_top edge; at the ramp's 26.3 mV/us that is 1.1 LSB. A DC input at slow puts the 511/512 transition at +0.46 mV.
 Fix: none in the circuit; the datasheet states the aperture delay, which costs nothing at 19 kHz.
 
-**Top-plate hold at ff 1.08 V 70 C.** With the plate near 1 V the 8 um PMOS of the top-plate switch leaks about
+**Top-plate hold at ff 1.08 V 70 C.** With the plate near 1 V the 8 um PMOS of the top-plate switch leaked about
 0.9 nA (its gate is only 80 mV above the plate at 1.08 V), the NMOS about 0.8 nA at the other plate, and at full
-scale the two droops add to 0.126 LSB (0.062 LSB at fast 1.32 V), over the plan's 0.1 LSB. The first hold deck held
+scale the two droops added to 0.126 LSB (0.062 LSB at fast 1.32 V), over the plan's 0.1 LSB. The first hold deck held
 the comparator's gate with its source pinned at 0.25 V and added 1.5 nA of gate tunnelling that the real circuit,
 whose tail follows the higher gate, does not see; the deck now loads the plate with the input pair and its tail.
-Fix: not done; a shorter or narrower PMOS must keep its pull-back at slow.
+Cause: the PMOS had the kit's minimum length, where its threshold is highest and its subthreshold slope worst.
+Fix: l = 0.25 um at the same width, which leaks 0.16 nA there (operating point) and conducts better at slow
+(11 against 19 kohm near vcm). The pair's droop at ff 1.08 V 70 C is now 0.073 LSB, and the plate's deviation from
+vcm after a full-scale jump at slow 0.04 mV (hold and stress decks, schematic).
 
 ## Logic
 
@@ -141,6 +145,13 @@ at latch release, or when the restoring latch fires or resets. The change was ta
 second screen is the one drawn), and the trim bench keeps its retry with a tighter truncation check, which signoff
 still voids; see signoff/pending.
 
+**'timestep too small' after the trim DAC and settle-wait changes.** With the NMOS-only trim DAC and the
+three-cycle settle wait (Run time), the trim bench over 40 samples at slow and 40 at fast (`signoff sim
+signoff/adc.toml trim --corner slow,fast`, extracted comparator) stopped once at each: slow sample 37 4 ns after a
+falling clock edge (ngspice named ibias) and fast sample 10 at the start of one (it named clk). Both ran through
+with trtol 3. The stop rate is the same as before, one run in forty, and the record of the three screens above
+stands.
+
 **Cascode headroom fell with the input.** With the window ended by a 0.15/1.5 um sense pair, the smaller cascode
 headroom at slow was 0.137 V at 1 mV of input but 0.051 V at 100 mV (0.045 V at ss 1.08 V 70 C), because one
 rising node alone has to discharge the window node, so it rises further before the window closes. Fix: a
@@ -194,18 +205,35 @@ after trim starts within +-2 mV, and a threshold search does not wait again for 
 about 60 cycles and 130-170 s a sample. Tried and dropped: reltol 1e-3 took 2.4 times fewer iterations, but one
 sample's trim search ended on a code with no threshold within +-20 mV, so reltol stays 1e-4.
 
-**The whole-circuit ramp still takes 16.5-20 min of CPU a corner.** It took 52 min at tt on this machine before
-(the review measured 42 min). The two-tree trim DAC, the merged capacitor weights, reltol 1e-3 (the 16 codes at tt
-were the same), fewer saved nodes and no idle cycles brought it to 16.5 min at tt, 17.9 at slow and 19.9 at fast
-on a loaded machine, against the 12 min aim. About 480 of the remaining 560 PSP devices are the capacitor DAC's
-switches and drivers, the comparator and the bootstrap switches, so what is left to cut is in the product.
+**The trim DAC was half of a trim run's CPU.** With the 80-device trim DAC, a 24-cycle stretch of the trim deck
+(slow sample 1, extracted comparator) took 31.6 s, and 16.7 s with the trim DAC replaced by fixed sources; its 90
+rhigh were 5 s of it and the comparator layout's eight dummies 2 s. Cause: the trees were transmission gates, and
+near 0.5 V a PMOS of twice the NMOS width conducts about a twentieth of it at slow (200-450 against 12-14 kohm),
+so half the trees' devices did almost nothing; a second inverter on each pin only buffered it. Fix: NMOS-only
+trees, the pin itself on the odd switches and one inverter for the even ones, 40 PSP devices in all. The steps
+(0.895 mV at slow) and the reach did not change.
 
-**CI still takes about an hour.** The clean-clone `.ci/run` of commit 48c3089 took 61.6 min on 8 cores and 289 min
-of CPU, with other jobs beside it for part of the time; the adc configuration's rows alone took 28 min in the run
-before it. The 80 trim samples (about 105 s of CPU each, some 140 min) and the three whole-circuit ramps (about an
-hour) are most of it. Cause: the trim search is the product procedure, about 75 clock cycles of a comparator and
-trim DAC of some 170 PSP devices and 90 rhigh at reltol 1e-4, and the ramp is still 16-20 min a corner. Fix: none
-yet; CI is over its 30 min aim on 8 cores and would not fit 120 min on 2.
+**The trim bench waited six cycles at every code.** After a 28 mV step at slow, vtrp - vtrn is within 0.85 mV
+after one cycle, 37 uV after three and 9 uV after six (a transient of the trim DAC alone); the rest is a tail of
+about 0.9 us that follows the string's common mode. A decision can only be wrong within that error of a trip point,
+where the neighbouring code trims as well. Fix: the procedure waits three cycles. On eight samples at slow the
+chosen codes were the same as with six and the offsets after trim within 17 uV. A threshold search now starts
+within +-1 mV of zero for the first candidate and within +-0.1 mV of the trip point that the trim voltage predicts
+for the second (each widens if its ends do not bracket), and only code 0 is counted after the search, to tell a
+die beyond the reach. A trim run is now about 28 resumes and 50 s of CPU (80 samples at slow and fast, 66 CPU-min,
+8.9 min on 8 cores).
+
+**The whole-circuit ramp took 16.5-20 min of CPU a corner.** It took 52 min at tt on this machine before (the
+review measured 42 min). The two-tree trim DAC, the merged capacitor weights, reltol 1e-3 (the 16 codes at tt
+were the same), fewer saved nodes and no idle cycles brought it to 16.5 min at tt, 17.9 at slow and 19.9 at fast
+on a loaded machine. With the NMOS-only trim DAC and the three-cycle settle wait it took 13.5 min at tt on a quiet
+machine, with the same 16 codes, against the 12 min aim. About 490 of the remaining 520 PSP devices are the
+capacitor DAC's switches and drivers, the comparator and the bootstrap switches, so what is left to cut is in the
+product.
+
+**CI took about an hour.** The clean-clone `.ci/run` of commit 48c3089 took 61.6 min on 8 cores and 289 min
+of CPU, with other jobs beside it for part of the time, and that of ddf55fb 38.0 min and 253 min of CPU. The 80 trim
+samples (about 105 s of CPU each) and the three whole-circuit ramps were most of it. Fix: the two entries above.
 
 **The logic bench failed in a clean clone.** Verilator could not write into build/logic/verilator. Cause: Verilator
 does not make a missing -Mdir path (checked with a one-line module), and a clean clone has no build/logic.
