@@ -2,7 +2,7 @@
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that the three
 corners do not cover: `make crossings` (`signoff sim crossings/crossings.toml latch noise trimrange hold sampling
-stress`) on the working tree of the commit after 1efc328 (NMOS-only trim DAC, three-cycle trim settle wait,
+stress`) on commit e21bb10 (NMOS-only trim DAC, three-cycle trim settle wait,
 0.25 um top-plate PMOS), on 2026-12-23. The comparator is its extraction from the drawn layout; the bootstrapped
 switch, capacitor DAC, top-plate switch and trim DAC are schematics. The slow corner (ss, 1.08 V, 0 °C, worst-case
 passives) is the CI's own and is in the README.
