@@ -21,33 +21,34 @@ rtm tm_source tm 1k
 abridge_in [clk rst_n tm cmp] [d_clk d_rst_n d_tm d_cmp] to_logic
 alogic [d_clk d_rst_n d_tm d_cmp]
 + [d_s_in d_s_top d_cen
-+  d_ctl33 d_ctl32 d_ctl31 d_ctl30 d_ctl29 d_ctl28 d_ctl27 d_ctl26 d_ctl25
-+  d_ctl24 d_ctl23 d_ctl22 d_ctl21 d_ctl20 d_ctl19 d_ctl18 d_ctl17
-+  d_ctl16 d_ctl15 d_ctl14 d_ctl13 d_ctl12 d_ctl11 d_ctl10 d_ctl9 d_ctl8
-+  d_ctl7 d_ctl6 d_ctl5 d_ctl4 d_ctl3 d_ctl2 d_ctl1 d_ctl0
++  d_ctlb33 d_ctlb32 d_ctlb31 d_ctlb30 d_ctlb29 d_ctlb28 d_ctlb27 d_ctlb26 d_ctlb25
++  d_ctlb24 d_ctlb23 d_ctlb22 d_ctlb21 d_ctlb20 d_ctlb19 d_ctlb18 d_ctlb17
++  d_ctlb16 d_ctlb15 d_ctlb14 d_ctlb13 d_ctlb12 d_ctlb11 d_ctlb10 d_ctlb9 d_ctlb8
++  d_ctlb7 d_ctlb6 d_ctlb5 d_ctlb4 d_ctlb3 d_ctlb2 d_ctlb1 d_ctlb0
 +  d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_valid] sar
 abridge_out
 + [d_s_in d_s_top d_cen
-+  d_ctl33 d_ctl32 d_ctl31 d_ctl30 d_ctl29 d_ctl28 d_ctl27 d_ctl26 d_ctl25
-+  d_ctl24 d_ctl23 d_ctl22 d_ctl21 d_ctl20 d_ctl19 d_ctl18 d_ctl17
-+  d_ctl16 d_ctl15 d_ctl14 d_ctl13 d_ctl12 d_ctl11 d_ctl10 d_ctl9 d_ctl8
-+  d_ctl7 d_ctl6 d_ctl5 d_ctl4 d_ctl3 d_ctl2 d_ctl1 d_ctl0
++  d_ctlb33 d_ctlb32 d_ctlb31 d_ctlb30 d_ctlb29 d_ctlb28 d_ctlb27 d_ctlb26 d_ctlb25
++  d_ctlb24 d_ctlb23 d_ctlb22 d_ctlb21 d_ctlb20 d_ctlb19 d_ctlb18 d_ctlb17
++  d_ctlb16 d_ctlb15 d_ctlb14 d_ctlb13 d_ctlb12 d_ctlb11 d_ctlb10 d_ctlb9 d_ctlb8
++  d_ctlb7 d_ctlb6 d_ctlb5 d_ctlb4 d_ctlb3 d_ctlb2 d_ctlb1 d_ctlb0
 +  d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_valid]
 + [s_in s_top cen
-+  ctl33 ctl32 ctl31 ctl30 ctl29 ctl28 ctl27 ctl26 ctl25
-+  ctl24 ctl23 ctl22 ctl21 ctl20 ctl19 ctl18 ctl17
-+  ctl16 ctl15 ctl14 ctl13 ctl12 ctl11 ctl10 ctl9 ctl8
-+  ctl7 ctl6 ctl5 ctl4 ctl3 ctl2 ctl1 ctl0
++  ctlb33 ctlb32 ctlb31 ctlb30 ctlb29 ctlb28 ctlb27 ctlb26 ctlb25
++  ctlb24 ctlb23 ctlb22 ctlb21 ctlb20 ctlb19 ctlb18 ctlb17
++  ctlb16 ctlb15 ctlb14 ctlb13 ctlb12 ctlb11 ctlb10 ctlb9 ctlb8
++  ctlb7 ctlb6 ctlb5 ctlb4 ctlb3 ctlb2 ctlb1 ctlb0
 +  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid] from_logic
 
 * bench comparator
-* Each half bK weighs 2^(K-1) units and b0 one unit, of 512 a side; ctl33..ctl17 are the p side.
+* Each half bK weighs 2^(K-1) units and b0 one unit, of 512 a side; ctlb33..ctlb17 are the p side. The logic
+* puts out the complements, whose sums differ by the DAC level with the opposite sign.
 vin vin 0 pwl(0 0.3 7.3u 0.3 7.301u -0.55 12.3u -0.55 12.301u 0.8)
-bdac dac 0 v = {vref/vdd/512} * (
-+   128*(v(ctl33)+v(ctl32)) + 64*(v(ctl31)+v(ctl30)) + 32*(v(ctl29)+v(ctl28)) + 16*(v(ctl27)+v(ctl26))
-+ + 8*(v(ctl25)+v(ctl24)) + 4*(v(ctl23)+v(ctl22)) + 2*(v(ctl21)+v(ctl20)) + v(ctl19)+v(ctl18) + v(ctl17)
-+ - 128*(v(ctl16)+v(ctl15)) - 64*(v(ctl14)+v(ctl13)) - 32*(v(ctl12)+v(ctl11)) - 16*(v(ctl10)+v(ctl9))
-+ - 8*(v(ctl8)+v(ctl7)) - 4*(v(ctl6)+v(ctl5)) - 2*(v(ctl4)+v(ctl3)) - v(ctl2)-v(ctl1) - v(ctl0))
+bdac dac 0 v = -{vref/vdd/512} * (
++   128*(v(ctlb33)+v(ctlb32)) + 64*(v(ctlb31)+v(ctlb30)) + 32*(v(ctlb29)+v(ctlb28)) + 16*(v(ctlb27)+v(ctlb26))
++ + 8*(v(ctlb25)+v(ctlb24)) + 4*(v(ctlb23)+v(ctlb22)) + 2*(v(ctlb21)+v(ctlb20)) + v(ctlb19)+v(ctlb18) + v(ctlb17)
++ - 128*(v(ctlb16)+v(ctlb15)) - 64*(v(ctlb14)+v(ctlb13)) - 32*(v(ctlb12)+v(ctlb11)) - 16*(v(ctlb10)+v(ctlb9))
++ - 8*(v(ctlb8)+v(ctlb7)) - 4*(v(ctlb6)+v(ctlb5)) - 2*(v(ctlb4)+v(ctlb3)) - v(ctlb2)-v(ctlb1) - v(ctlb0))
 
 .model sign adc_bridge in_low=0 in_high=0
 .model inverter d_inverter

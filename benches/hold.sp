@@ -23,13 +23,15 @@ vs_top s_top 0 0
 * at 1 V, where the pmos switch leaks, for two; then 1 mV below vcm
 vtop top 0 pwl(0 0 {2*period} 0 {2*period+1n} 1 {4*period} 1 {4*period+1n} 0.499)
 
-* lower halves and b0 rise 100 ns later: their charge gives the dac capacitance
-vlower lower_source 0 pwl(0 0 {4*period+100n} 0 {4*period+101n} {vdd})
-rlower lower_source lower 1k
-vhigh high 0 {vdd}
+* the dac's control pins take complements; lower halves and b0 switch up 100 ns later, and their charge
+* gives the dac capacitance
+vlower lower_b_source 0 pwl(0 {vdd} {4*period+100n} {vdd} {4*period+101n} 0)
+rlower lower_b_source lower_b 1k
+vhigh high_b 0 0
 
 xboot vin bus s_in vdd 0 bootswitch
-xdac top bus vcm s_in s_top high lower high lower high lower high lower high lower high lower high lower high lower lower vref vdd 0 cdac
+xdac top bus vcm s_in s_top high_b lower_b high_b lower_b high_b lower_b high_b lower_b high_b lower_b high_b lower_b
++ high_b lower_b high_b lower_b lower_b vref vdd 0 cdac
 
 * comparator input pair as in the preamp, the other gate on the other plate, drains near the folding nodes:
 * the tail follows the higher gate, so a gate at 1 V sees about 0.4 V to its channel, not 0.75 V

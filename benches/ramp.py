@@ -28,7 +28,7 @@ LATCH_P, LATCH_N = "xadc.xcomparator.lp", "xadc.xcomparator.ln"
 INTEGRATION_PROBES = (1.0e-9, 2.5e-9)
 
 LOGIC_IN = ["clk", "rst_n", "tm", "cmp"]
-CONTROL = [f"ctl{bit}" for bit in range(33, -1, -1)]
+CONTROL = [f"ctlb{bit}" for bit in range(33, -1, -1)]
 DOUT = [f"dout{bit}" for bit in range(9, -1, -1)]
 LOGIC_OUT = ["s_in", "s_top", "cen", *CONTROL, *DOUT, "valid"]
 

@@ -23,13 +23,15 @@ vs_in s_in_source 0 pwl(0 0 300n 0 301n {vdd} {ttwo+460n} {vdd} {ttwo+461n} 0)
 rs_in s_in_source s_in 1k
 vs_top s_top_source 0 pwl(0 {vdd} {ttwo+250n} {vdd} {ttwo+251n} 0)
 rs_top s_top_source s_top 1k
-vb8l b8l_source 0 pwl(0 0 {ttwo+900n} 0 {ttwo+901n} {vdd})
-rb8l b8l_source b8l 1k
-vhigh high 0 {vdd}
-vlow low 0 0
+* the dac's control pins take complements: b8l switches up after the msb half step
+vb8l b8l_b_source 0 pwl(0 {vdd} {ttwo+900n} {vdd} {ttwo+901n} 0)
+rb8l b8l_b_source b8l_b 1k
+vhigh high_b 0 0
+vlow low_b 0 {vdd}
 
 xboot vin bus s_in vdd 0 bootswitch
-xdac top bus vcm s_in s_top high b8l high low high low high low high low high low high low high low low vref vdd 0 cdac
+xdac top bus vcm s_in s_top high_b b8l_b high_b low_b high_b low_b high_b low_b high_b low_b high_b low_b
++ high_b low_b high_b low_b low_b vref vdd 0 cdac
 
 * comparator input pair gate, w*l = 8 um2, source near 0.25 V
 vtail tail 0 0.25

@@ -41,16 +41,19 @@ vs_top s_top_source 0 pwl(0 0 1u {vdd}
 rs_top s_top_source s_top 1k
 
 * the dac ends each step conversion at its code, all ones after 1 V and all zeros after 0 V, so the bus
-* starts the next tracking phase a full scale away; the sine conversions stay at mid state
-vlower lower_source 0 pwl(0 0 {first+3*period} 0 {first+3*period+1n} {vdd} {second+12*period} {vdd}
-+ {second+12*period+1n} 0 {third+3*period} 0 {third+3*period+1n} {vdd} {third+12*period} {vdd} {third+12*period+1n} 0)
-rlower lower_source lower 1k
-vupper upper_source 0 pwl(0 0 1u {vdd} {second+3*period} {vdd} {second+3*period+1n} 0 {second+12*period} 0
-+ {second+12*period+1n} {vdd})
-rupper upper_source upper 1k
+* starts the next tracking phase a full scale away; the sine conversions stay at mid state. The dac's control
+* pins take the complements of those bits.
+vlower lower_b_source 0 pwl(0 0 1u {vdd} {first+3*period} {vdd} {first+3*period+1n} 0 {second+12*period} 0
++ {second+12*period+1n} {vdd} {third+3*period} {vdd} {third+3*period+1n} 0 {third+12*period} 0
++ {third+12*period+1n} {vdd})
+rlower lower_b_source lower_b 1k
+vupper upper_b_source 0 pwl(0 0 {second+3*period} 0 {second+3*period+1n} {vdd} {second+12*period} {vdd}
++ {second+12*period+1n} 0)
+rupper upper_b_source upper_b 1k
 
 xboot vin bus s_in vdd 0 bootswitch
-xdac top bus vcm s_in s_top upper lower upper lower upper lower upper lower upper lower upper lower upper lower upper lower lower vref vdd 0 cdac
+xdac top bus vcm s_in s_top upper_b lower_b upper_b lower_b upper_b lower_b upper_b lower_b upper_b lower_b
++ upper_b lower_b upper_b lower_b upper_b lower_b lower_b vref vdd 0 cdac
 
 * comparator input pair gate, w*l = 8 um2, source near 0.25 V
 vtail tail 0 pwl(0 0 1u 0.25)

@@ -15,7 +15,7 @@ xtop top top_on vcm vss sg13_lv_nmos w=1.2u l=0.13u
 xtopp top top_b vcm vdd sg13_lv_pmos w=8u l=0.25u
 .ends cdac_topswitch
 
-.subckt cdac top bus vcm s_in s_top b8u b8l b7u b7l b6u b6l b5u b5l b4u b4l b3u b3l b2u b2l b1u b1l b0 vref vdd vss
+.subckt cdac top bus vcm s_in s_top b8u_b b8l_b b7u_b b7l_b b6u_b b6l_b b5u_b b5l_b b4u_b b4l_b b3u_b b3l_b b2u_b b2l_b b1u_b b1l_b b0_b vref vdd vss
 
 * input buffers, minimum size
 xn1 in_b s_in vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -47,23 +47,15 @@ xp11 enable_b drive vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xn12 enable enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp12 enable enable_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* local delays, four l = 2 um inverters, 6 ns of non-overlap at tt and 5 ns at fast
-xnpass1 pass_d1 pass vss vss sg13_lv_nmos w=0.15u l=2u
-xppass1 pass_d1 pass vdd vdd sg13_lv_pmos w=0.3u l=2u
-xnpass2 pass_d2 pass_d1 vss vss sg13_lv_nmos w=0.15u l=2u
-xppass2 pass_d2 pass_d1 vdd vdd sg13_lv_pmos w=0.3u l=2u
-xnpass3 pass_d3 pass_d2 vss vss sg13_lv_nmos w=0.15u l=2u
-xppass3 pass_d3 pass_d2 vdd vdd sg13_lv_pmos w=0.3u l=2u
-xnpass4 pass_late pass_d3 vss vss sg13_lv_nmos w=0.15u l=2u
-xppass4 pass_late pass_d3 vdd vdd sg13_lv_pmos w=0.3u l=2u
-xnenable1 enable_d1 enable vss vss sg13_lv_nmos w=0.15u l=2u
-xpenable1 enable_d1 enable vdd vdd sg13_lv_pmos w=0.3u l=2u
-xnenable2 enable_d2 enable_d1 vss vss sg13_lv_nmos w=0.15u l=2u
-xpenable2 enable_d2 enable_d1 vdd vdd sg13_lv_pmos w=0.3u l=2u
-xnenable3 enable_d3 enable_d2 vss vss sg13_lv_nmos w=0.15u l=2u
-xpenable3 enable_d3 enable_d2 vdd vdd sg13_lv_pmos w=0.3u l=2u
-xnenable4 enable_late enable_d3 vss vss sg13_lv_nmos w=0.15u l=2u
-xpenable4 enable_late enable_d3 vdd vdd sg13_lv_pmos w=0.3u l=2u
+* local delays, two l = 3.2 um inverters, 6 ns of non-overlap at tt and 5.5 ns at fast
+xnpass1 pass_d1 pass vss vss sg13_lv_nmos w=0.15u l=3.2u
+xppass1 pass_d1 pass vdd vdd sg13_lv_pmos w=0.3u l=3.2u
+xnpass2 pass_late pass_d1 vss vss sg13_lv_nmos w=0.15u l=3.2u
+xppass2 pass_late pass_d1 vdd vdd sg13_lv_pmos w=0.3u l=3.2u
+xnenable1 enable_d1 enable vss vss sg13_lv_nmos w=0.15u l=3.2u
+xpenable1 enable_d1 enable vdd vdd sg13_lv_pmos w=0.3u l=3.2u
+xnenable2 enable_late enable_d1 vss vss sg13_lv_nmos w=0.15u l=3.2u
+xpenable2 enable_late enable_d1 vdd vdd sg13_lv_pmos w=0.3u l=3.2u
 
 * top plate switch to vcm
 xtopswitch top vcm s_top vdd vss cdac_topswitch
@@ -74,14 +66,13 @@ xtopswitch top vcm s_top vdd vss cdac_topswitch
 
 * bottom plates
 * each has a transmission gate to bus (l = 0.5 um, width by weight, so every plate tracks with about 2 ns
-* at slow mid-rail) and a clocked inverter from vref and vss (width by weight, under 3 ns at slow)
+* at slow mid-rail) and a clocked inverter from vref and vss (width by weight, under 3 ns at slow), whose
+* gates take the complement of the plate's control bit straight from the logic
 
 * 8u, 128 units: tg 3.8 kohm at slow mid-rail, driver 2 and 1 um
 x8u top plate8u cap_cmim w=1.00196u l=510.9980u
 xns8u plate8u pass bus vss sg13_lv_nmos w=4u l=0.5u
 xps8u plate8u pass_b bus vdd sg13_lv_pmos w=4u l=0.5u
-xnb8u b8u_b b8u vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb8u b8u_b b8u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu8u up8u b8u_b vref vdd sg13_lv_pmos w=2u l=0.13u
 xpe8u plate8u enable_b up8u vdd sg13_lv_pmos w=2u l=0.13u
 xne8u plate8u enable down8u vss sg13_lv_nmos w=1u l=0.13u
@@ -91,8 +82,6 @@ xnd8u down8u b8u_b vss vss sg13_lv_nmos w=1u l=0.13u
 x8l top plate8l cap_cmim w=1.00196u l=510.9980u
 xns8l plate8l pass bus vss sg13_lv_nmos w=4u l=0.5u
 xps8l plate8l pass_b bus vdd sg13_lv_pmos w=4u l=0.5u
-xnb8l b8l_b b8l vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb8l b8l_b b8l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu8l up8l b8l_b vref vdd sg13_lv_pmos w=2u l=0.13u
 xpe8l plate8l enable_b up8l vdd sg13_lv_pmos w=2u l=0.13u
 xne8l plate8l enable down8l vss sg13_lv_nmos w=1u l=0.13u
@@ -102,8 +91,6 @@ xnd8l down8l b8l_b vss vss sg13_lv_nmos w=1u l=0.13u
 x7u top plate7u cap_cmim w=1.00394u l=254.9961u
 xns7u plate7u pass bus vss sg13_lv_nmos w=2u l=0.5u
 xps7u plate7u pass_b bus vdd sg13_lv_pmos w=2u l=0.5u
-xnb7u b7u_b b7u vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb7u b7u_b b7u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu7u up7u b7u_b vref vdd sg13_lv_pmos w=1u l=0.13u
 xpe7u plate7u enable_b up7u vdd sg13_lv_pmos w=1u l=0.13u
 xne7u plate7u enable down7u vss sg13_lv_nmos w=0.5u l=0.13u
@@ -113,8 +100,6 @@ xnd7u down7u b7u_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 x7l top plate7l cap_cmim w=1.00394u l=254.9961u
 xns7l plate7l pass bus vss sg13_lv_nmos w=2u l=0.5u
 xps7l plate7l pass_b bus vdd sg13_lv_pmos w=2u l=0.5u
-xnb7l b7l_b b7l vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb7l b7l_b b7l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu7l up7l b7l_b vref vdd sg13_lv_pmos w=1u l=0.13u
 xpe7l plate7l enable_b up7l vdd sg13_lv_pmos w=1u l=0.13u
 xne7l plate7l enable down7l vss sg13_lv_nmos w=0.5u l=0.13u
@@ -124,8 +109,6 @@ xnd7l down7l b7l_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 x6u top plate6u cap_cmim w=1.00794u l=126.9921u
 xns6u plate6u pass bus vss sg13_lv_nmos w=1u l=0.5u
 xps6u plate6u pass_b bus vdd sg13_lv_pmos w=1u l=0.5u
-xnb6u b6u_b b6u vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb6u b6u_b b6u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu6u up6u b6u_b vref vdd sg13_lv_pmos w=0.5u l=0.13u
 xpe6u plate6u enable_b up6u vdd sg13_lv_pmos w=0.5u l=0.13u
 xne6u plate6u enable down6u vss sg13_lv_nmos w=0.3u l=0.13u
@@ -135,8 +118,6 @@ xnd6u down6u b6u_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 x6l top plate6l cap_cmim w=1.00794u l=126.9921u
 xns6l plate6l pass bus vss sg13_lv_nmos w=1u l=0.5u
 xps6l plate6l pass_b bus vdd sg13_lv_pmos w=1u l=0.5u
-xnb6l b6l_b b6l vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb6l b6l_b b6l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu6l up6l b6l_b vref vdd sg13_lv_pmos w=0.5u l=0.13u
 xpe6l plate6l enable_b up6l vdd sg13_lv_pmos w=0.5u l=0.13u
 xne6l plate6l enable down6l vss sg13_lv_nmos w=0.3u l=0.13u
@@ -146,8 +127,6 @@ xnd6l down6l b6l_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 x5u top plate5u cap_cmim w=1.01613u l=62.9839u
 xns5u plate5u pass bus vss sg13_lv_nmos w=0.5u l=0.5u
 xps5u plate5u pass_b bus vdd sg13_lv_pmos w=0.5u l=0.5u
-xnb5u b5u_b b5u vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb5u b5u_b b5u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu5u up5u b5u_b vref vdd sg13_lv_pmos w=0.3u l=0.13u
 xpe5u plate5u enable_b up5u vdd sg13_lv_pmos w=0.3u l=0.13u
 xne5u plate5u enable down5u vss sg13_lv_nmos w=0.15u l=0.13u
@@ -157,8 +136,6 @@ xnd5u down5u b5u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 x5l top plate5l cap_cmim w=1.01613u l=62.9839u
 xns5l plate5l pass bus vss sg13_lv_nmos w=0.5u l=0.5u
 xps5l plate5l pass_b bus vdd sg13_lv_pmos w=0.5u l=0.5u
-xnb5l b5l_b b5l vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb5l b5l_b b5l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu5l up5l b5l_b vref vdd sg13_lv_pmos w=0.3u l=0.13u
 xpe5l plate5l enable_b up5l vdd sg13_lv_pmos w=0.3u l=0.13u
 xne5l plate5l enable down5l vss sg13_lv_nmos w=0.15u l=0.13u
@@ -168,8 +145,6 @@ xnd5l down5l b5l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 x4u top plate4u cap_cmim w=1.03337u l=30.9666u
 xns4u plate4u pass bus vss sg13_lv_nmos w=0.3u l=0.5u
 xps4u plate4u pass_b bus vdd sg13_lv_pmos w=0.3u l=0.5u
-xnb4u b4u_b b4u vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb4u b4u_b b4u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu4u up4u b4u_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
 xpe4u plate4u enable_b up4u vdd sg13_lv_pmos w=0.15u l=0.13u
 xne4u plate4u enable down4u vss sg13_lv_nmos w=0.15u l=0.13u
@@ -179,8 +154,6 @@ xnd4u down4u b4u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 x4l top plate4l cap_cmim w=1.03337u l=30.9666u
 xns4l plate4l pass bus vss sg13_lv_nmos w=0.3u l=0.5u
 xps4l plate4l pass_b bus vdd sg13_lv_pmos w=0.3u l=0.5u
-xnb4l b4l_b b4l vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb4l b4l_b b4l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu4l up4l b4l_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
 xpe4l plate4l enable_b up4l vdd sg13_lv_pmos w=0.15u l=0.13u
 xne4l plate4l enable down4l vss sg13_lv_nmos w=0.15u l=0.13u
@@ -190,8 +163,6 @@ xnd4l down4l b4l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 x3u top plate3u cap_cmim w=1.07180u l=14.9282u
 xns3u plate3u pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps3u plate3u pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
-xnb3u b3u_b b3u vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb3u b3u_b b3u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu3u up3u b3u_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
 xpe3u plate3u enable_b up3u vdd sg13_lv_pmos w=0.15u l=0.13u
 xne3u plate3u enable down3u vss sg13_lv_nmos w=0.15u l=0.13u
@@ -201,8 +172,6 @@ xnd3u down3u b3u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 x3l top plate3l cap_cmim w=1.07180u l=14.9282u
 xns3l plate3l pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps3l plate3l pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
-xnb3l b3l_b b3l vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb3l b3l_b b3l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu3l up3l b3l_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
 xpe3l plate3l enable_b up3l vdd sg13_lv_pmos w=0.15u l=0.13u
 xne3l plate3l enable down3l vss sg13_lv_nmos w=0.15u l=0.13u
@@ -212,8 +181,6 @@ xnd3l down3l b3l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 x2u top plate2u cap_cmim w=1.17157u l=6.8284u
 xns2u plate2u pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps2u plate2u pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
-xnb2u b2u_b b2u vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb2u b2u_b b2u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu2u up2u b2u_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
 xpe2u plate2u enable_b up2u vdd sg13_lv_pmos w=0.15u l=0.13u
 xne2u plate2u enable down2u vss sg13_lv_nmos w=0.15u l=0.13u
@@ -223,8 +190,6 @@ xnd2u down2u b2u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 x2l top plate2l cap_cmim w=1.17157u l=6.8284u
 xns2l plate2l pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps2l plate2l pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
-xnb2l b2l_b b2l vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb2l b2l_b b2l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu2l up2l b2l_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
 xpe2l plate2l enable_b up2l vdd sg13_lv_pmos w=0.15u l=0.13u
 xne2l plate2l enable down2l vss sg13_lv_nmos w=0.15u l=0.13u
@@ -234,8 +199,6 @@ xnd2l down2l b2l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 x1u top plate1u cap_cmim w=2u l=2u
 xns1u plate1u pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps1u plate1u pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
-xnb1u b1u_b b1u vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb1u b1u_b b1u vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu1u up1u b1u_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
 xpe1u plate1u enable_b up1u vdd sg13_lv_pmos w=0.15u l=0.13u
 xne1u plate1u enable down1u vss sg13_lv_nmos w=0.15u l=0.13u
@@ -245,8 +208,6 @@ xnd1u down1u b1u_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 x1l top plate1l cap_cmim w=2u l=2u
 xns1l plate1l pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps1l plate1l pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
-xnb1l b1l_b b1l vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb1l b1l_b b1l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu1l up1l b1l_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
 xpe1l plate1l enable_b up1l vdd sg13_lv_pmos w=0.15u l=0.13u
 xne1l plate1l enable down1l vss sg13_lv_nmos w=0.15u l=0.13u
@@ -256,8 +217,6 @@ xnd1l down1l b1l_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 x0 top plate0 cap_cmim w=2u l=2u
 xns0 plate0 pass bus vss sg13_lv_nmos w=0.15u l=0.5u
 xps0 plate0 pass_b bus vdd sg13_lv_pmos w=0.15u l=0.5u
-xnb0 b0_b b0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpb0 b0_b b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpu0 up0 b0_b vref vdd sg13_lv_pmos w=0.15u l=0.13u
 xpe0 plate0 enable_b up0 vdd sg13_lv_pmos w=0.15u l=0.13u
 xne0 plate0 enable down0 vss sg13_lv_nmos w=0.15u l=0.13u

@@ -1,6 +1,6 @@
 .subckt sar10_analog vinp vinn vref ibias clk s_in s_top cen
-+ ctl33 ctl32 ctl31 ctl30 ctl29 ctl28 ctl27 ctl26 ctl25 ctl24 ctl23 ctl22 ctl21 ctl20 ctl19 ctl18 ctl17
-+ ctl16 ctl15 ctl14 ctl13 ctl12 ctl11 ctl10 ctl9 ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2 ctl1 ctl0
++ ctlb33 ctlb32 ctlb31 ctlb30 ctlb29 ctlb28 ctlb27 ctlb26 ctlb25 ctlb24 ctlb23 ctlb22 ctlb21 ctlb20 ctlb19 ctlb18 ctlb17
++ ctlb16 ctlb15 ctlb14 ctlb13 ctlb12 ctlb11 ctlb10 ctlb9 ctlb8 ctlb7 ctlb6 ctlb5 ctlb4 ctlb3 ctlb2 ctlb1 ctlb0
 + trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd vss
 
 * sampling switches
@@ -9,10 +9,10 @@ xswitchn vinn busn s_in vdd vss bootswitch
 
 * capacitor arrays
 xdacp topp busp vcm s_in s_top
-+ ctl33 ctl32 ctl31 ctl30 ctl29 ctl28 ctl27 ctl26 ctl25 ctl24 ctl23 ctl22 ctl21 ctl20 ctl19 ctl18 ctl17
++ ctlb33 ctlb32 ctlb31 ctlb30 ctlb29 ctlb28 ctlb27 ctlb26 ctlb25 ctlb24 ctlb23 ctlb22 ctlb21 ctlb20 ctlb19 ctlb18 ctlb17
 + vref vdd vss cdac
 xdacn topn busn vcm s_in s_top
-+ ctl16 ctl15 ctl14 ctl13 ctl12 ctl11 ctl10 ctl9 ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2 ctl1 ctl0
++ ctlb16 ctlb15 ctlb14 ctlb13 ctlb12 ctlb11 ctlb10 ctlb9 ctlb8 ctlb7 ctlb6 ctlb5 ctlb4 ctlb3 ctlb2 ctlb1 ctlb0
 + vref vdd vss cdac
 
 * trim and common mode

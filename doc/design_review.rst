@@ -120,7 +120,7 @@ its failing case, severity, fix and covering test or run.
      - CI took 58-60 min on 8 cores and the whole-circuit ramp 42 min of CPU at tt; device evaluation follows the
        PSP count, and the trim DAC's 64:1 tree held 252 of the macro's ~780 devices.
      - Breaks CI
-     - The trim DAC's 64:1 tree became two 8:1 trees of NMOS switches (vtrp on coarse taps eight steps apart, vtrn on fine taps one step apart): 40 PSP devices in place of 300. Each binary weight of the capacitor DAC is one cap_cmim of its units' area and perimeter. The whole-circuit ramp runs at reltol 1e-3, saves fewer nodes and skips idle cycles. The trim procedure waits 3 cycles a code (R9), and the benches' threshold searches start about a predicted trip point.
+     - The trim DAC's 64:1 tree became two 8:1 trees of NMOS switches (vtrp on coarse taps eight steps apart, vtrn on fine taps one step apart): 40 PSP devices in place of 300. Each binary weight of the capacitor DAC is one cap_cmim of its units' area and perimeter, and its plate drivers take the logic's complemented controls without local inverters. The whole-circuit ramp runs at reltol 1e-3, saves fewer nodes and skips idle cycles. The trim procedure waits 3 cycles a code (R9), and the benches' threshold searches start about a predicted trip point.
      - Each bench's CPU time from the CI run, in the README. The ramp's 16 codes at tt were the same before and after these changes. The ramp remains above its 12 min aim (see Design failures, Run time).
    * - C2
      - 10 of 80 trim runs and one whole-circuit window stopped with 'timestep too small' at latch release or when

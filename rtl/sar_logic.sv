@@ -8,7 +8,7 @@ module sar_logic (
     output logic        s_in,
     output logic        s_top,
     output logic        cen,
-    output logic [33:0] ctl,
+    output logic [33:0] ctl_b,
     output logic [9:0]  dout,
     output logic        valid
 );
@@ -96,6 +96,7 @@ module sar_logic (
     else           open_fall <= !test && cycle >= 4'd1;
 
   assign s_top = !(open_rise && open_fall);
-  assign ctl   = {ctl_p, ctl_n};
+  // the DAC's plate drivers take the complement of each control bit
+  assign ctl_b = ~{ctl_p, ctl_n};
 
 endmodule

@@ -9,7 +9,7 @@ module sar_logic_cosim (
 );
 
   logic        s_in, s_top, cen, valid;
-  logic [33:0] ctl;
+  logic [33:0] ctl_b;
   logic [9:0]  dout;
 
   sar_logic logic_core (
@@ -20,11 +20,11 @@ module sar_logic_cosim (
       .s_in (s_in),
       .s_top(s_top),
       .cen  (cen),
-      .ctl  (ctl),
+      .ctl_b(ctl_b),
       .dout (dout),
       .valid(valid)
   );
 
-  assign {o_high, o_low} = {s_in, s_top, cen, ctl, dout, valid};
+  assign {o_high, o_low} = {s_in, s_top, cen, ctl_b, dout, valid};
 
 endmodule

@@ -15,10 +15,12 @@ module sar_logic_tb;
   logic        tm = 1'b0;
   logic        cmp = 1'b0;
   logic        s_in, s_top, cen, valid;
-  logic [33:0] ctl;
+  logic [33:0] ctl_b, ctl;
   logic [9:0]  dout;
 
   sar_logic dut (.*);
+
+  assign ctl = ~ctl_b;
 
   always #(HALF) clk = !clk;
 

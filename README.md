@@ -17,7 +17,7 @@ sections 3-5).
                bottom plates to vref/vss, top plates to vcm (cdac_topswitch)  | latch: integrate, regenerate, restore, RS  |
                                                                          +-----^------------------------------------------+
  trim[5:0] --> [trimdac: rhigh string across vref, two 8:1 trees, filters] --> vtrp, vtrn; vcm
- clk rst_n tm, cmp --> [sar_logic.sv] --> s_in s_top cen ctl[33:0] to the blocks; dout[9:0] valid
+ clk rst_n tm, cmp --> [sar_logic.sv] --> s_in s_top cen ctl_b[33:0] to the blocks; dout[9:0] valid
 ```
 
 | file | block |

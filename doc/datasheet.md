@@ -39,7 +39,8 @@ A conversion takes 12 clock cycles. The input is tracked in cycles 0 and 1 and s
 falling edge of cycle 1. The comparator resets while clk is high; when clk falls it integrates the preamp's
 current on the latch nodes until their common mode closes the window (2.4-4.3 ns), then regenerates, and a
 restoring latch fires about 20-30 ns later and sets the RS latch, which holds the decision until the next one is
-restored. The logic registers it on the rising edge that ends the cycle and switches one split half on each side.
+restored. The logic registers it on the rising edge that ends the cycle and switches one split half on each side;
+its controls leave as complements (ctl_b), which drive each bottom plate's clocked inverter directly.
 dout and valid follow one conversion later.
 
 The top plates follow the input through the top-plate switches with a time constant of about 80 ns at slow

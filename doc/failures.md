@@ -227,9 +227,12 @@ die beyond the reach. A trim run is now about 28 resumes and 50 s of CPU (80 sam
 review measured 42 min). The two-tree trim DAC, the merged capacitor weights, reltol 1e-3 (the 16 codes at tt
 were the same), fewer saved nodes and no idle cycles brought it to 16.5 min at tt, 17.9 at slow and 19.9 at fast
 on a loaded machine. With the NMOS-only trim DAC and the three-cycle settle wait it took 13.5 min at tt on a quiet
-machine, with the same 16 codes, against the 12 min aim. About 490 of the remaining 520 PSP devices are the
-capacitor DAC's switches and drivers, the comparator and the bootstrap switches, so what is left to cut is in the
-product.
+machine, with the same 16 codes, against the 12 min aim. The capacitor DAC was then 362 of the macro's 525 PSP
+devices, and 38 of them were inverters that turned each control bit into the complement that its plate's clocked
+inverter takes. Fix: the logic puts out the complements (ctl_b), the local inverters are gone, and each
+non-overlap delay is two l = 3.2 um inverters in place of four of 2 um (5.9, 7.3 and 5.5 ns at tt, slow and fast
+against 6.0, 7.3 and 5.6 ns, sampling deck). That is 92 devices fewer; the ramp at tt took 12.0 min with the
+inverters gone and 10.8 min with the shorter delays too, the same 16 codes both times.
 
 **CI took about an hour.** The clean-clone `.ci/run` of commit 48c3089 took 61.6 min on 8 cores and 289 min
 of CPU, with other jobs beside it for part of the time, and that of ddf55fb 38.0 min and 253 min of CPU. The 80 trim
