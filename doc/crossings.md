@@ -3,7 +3,8 @@
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that the three
 corners do not cover: `make crossings` (`signoff sim crossings/crossings.toml latch noise trimrange hold sampling
 stress`) on commit e21bb10 (NMOS-only trim DAC, three-cycle trim settle wait,
-0.25 um top-plate PMOS), on 2026-12-23. The comparator is its extraction from the drawn layout; the bootstrapped
+0.25 um top-plate PMOS), on 2026-12-23, and the hold, sampling and stress decks again on commit 8156e39, after the
+capacitor DAC's drivers changed. The comparator is its extraction from the drawn layout; the bootstrapped
 switch, capacitor DAC, top-plate switch and trim DAC are schematics. The slow corner (ss, 1.08 V, 0 °C, worst-case
 passives) is the CI's own and is in the README.
 
@@ -30,7 +31,7 @@ passives) is the CI's own and is in the README.
 | top-plate droop, plate near 1 V (LSB) | | 0.004 | 0.000 | 0.000 | 0.022 |
 | both plates at full scale (LSB) | ≤ 0.1 | 0.002 | 0.073 | 0.000 | 0.052 |
 | top plate against vcm after a full-scale jump (mV) | | 0.000 | 0.000 | 0.006 | 0.000 |
-| bootstrap terminal voltage, largest (V) | ≤ 1.65 | 1.448 | 1.345 | 1.489 | 1.454 |
+| bootstrap terminal voltage, largest (V) | ≤ 1.65 | 1.450 | 1.340 | 1.489 | 1.457 |
 | input switch resistance at mid-rail (kΩ) | ≤ 10 | 3.52 | 1.88 | 4.04 | 1.02 |
 | third harmonic of the sampled 19 kHz sine (dBc) | | -93.9 | -104.0 | -90.0 | -96.2 |
 
