@@ -34,34 +34,32 @@ sections 3-5).
 
 ## Results
 
-Figures of `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit 48c3089 on 2026-12-23 (CI
+Figures of `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit a8afbc1 on 2026-12-23 (CI
 run), with the comparator extracted from its drawn layout and the other blocks as schematics, and of
-`signoff sim signoff/adc.toml latch noise trimrange --schematic` on the same commit (schematic run), which
+`signoff sim signoff/adc.toml latch noise trimrange --schematic` on the same circuits (schematic run), which
 simulates the comparator's schematic, without wire loads, in its place. The ramp and trim benches were not run on
 the schematic in this pass. The CI run of signoff/adc.toml ended SIGNOFF OPEN: every failing row is in
-signoff/pending.
+signoff/pending, and all of them wait for the behavioural model or the logic's flow.
 `signoff run signoff/comparator.toml` on the comparator alone ended SIGNOFF PASS (DRC 0, LVS match, latch_tau on
-the extraction). The commits after 48c3089 change documents, the crossings' configuration and the layout
-script's code, not the drawn cell (an XOR of the two layouts is empty and the extraction is the same).
+the extraction).
 
 | row | limit | schematic tt / slow / fast | extracted tt / slow / fast |
 |---|---|---|---|
-| conversion_tt, conversion: ramp error from the best-fit line (LSB) | ≤ 2 | | 0.43 / 1.53 / 0.50 |
-| ramp offset error (LSB) | | | -0.15 / -1.03 / +0.03 |
-| power, core supply and reference, tt only in the specification (µW) | ≤ 48 | | 41.6 / 34.8 / 49.8 |
-| trim_range: reach from mid code, smaller side (mV) | ≥ 25 | 28.29 / 27.59 / 28.70 | 28.30 / 27.61 / 28.72 |
+| conversion_tt, conversion: ramp error from the best-fit line (LSB) | ≤ 2 | | 0.43 / 0.52 / 0.50 |
+| ramp offset error (LSB) | | | -0.15 / -0.78 / +0.03 |
+| power, core supply and reference, tt only in the specification (µW) | ≤ 48 | | 41.5 / 34.8 / 49.7 |
+| trim_range: reach from mid code, smaller side (mV) | ≥ 25 | 28.29 / 28.06 / 28.70 * | 28.32 / 28.08 / 28.71 |
 | latch_tau (ns) | ≤ 1 | 0.408 / 0.497 / 0.382 | 0.309 / 0.366 / 0.270 |
-| comparator_noise, an estimate from .noise (mV rms) | ≤ 0.4 | 0.321 / 0.279 / 0.383 | 0.263 / 0.236 / 0.309 |
-| trim_offset: after trim, 40 samples (mV) | ±1 | | slow -0.43 to +0.44, fast -0.46 to +0.45 |
-| offset before trim, same samples (mV) | | | slow -5.5 to +8.7, fast -5.8 to +8.4 |
+| comparator_noise, an estimate from .noise (mV rms) | ≤ 0.4 | 0.321 / 0.279 / 0.383 | 0.263 / 0.237 / 0.309 |
+| trim_offset: after trim, 40 samples (mV) | ±1 | | slow -0.38 to +0.44, fast -0.45 to +0.43 |
+| offset before trim, same samples (mV) | | | slow -8.2 to +6.1, fast -8.5 to +6.1 |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (RTL, no corner) | |
 | sndr, model_match, flow rows | | not built yet | |
 
-trim_offset stays open in signoff/pending: at slow sample 22 and fast sample 5 the first run stopped with ngspice's
-'timestep too small' and ran through again with a tighter truncation check, and signoff voids a run whose output
-reports such a stop. The ranges above include those two reruns. Three changes to the latch's output stage and
-start-up were screened on 40 samples against these stops without removing them (doc/failures.md). The fitted
-latch_tau on the extraction is uneven (its slopes lie 43-48 % apart) and probably reads low.
+No run in the CI run stopped in the simulator. \* The schematic run's trim range bench at fast stopped with
+ngspice's 'timestep too small' and ran through again with a tighter truncation check; signoff voids such a run, so
+that figure is the rerun's (doc/failures.md, Comparator). The fitted latch_tau on the extraction is uneven (its
+slopes lie 43-48 % apart) and probably reads low.
 
 ## Commands
 
@@ -81,21 +79,20 @@ the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everyt
 its reason, in signoff/pending; that list is printed by every run and holds every row, cell and fault of the
 specification that is not met or not built yet.
 
-The whole `.ci/run` of the final commit, on a clean clone with shared/ beside it and nothing else running, took
-38.0 min on this 8-core machine (253 min of CPU) and exited 0, with the same figures as above. CI is therefore
-over its 30 min aim on 8 cores, and its CPU would not fit the 120 min limit on a 2-core machine. The wall times
-below are from the earlier run of 48c3089, during about 25 min of which other jobs shared the machine, so they
-read high.
+The whole `.ci/run` of commit a8afbc1, on a clean clone with an empty HOME and nothing else running, took 21.2 min
+on this 8-core machine (130 min of CPU) and exited 0; on 2 cores its CPU would need about 65 min (an estimate; CI was not run on 2 cores). The wall times
+below are a run's in that CI run, read from its run folders; the CPU times are single runs while designing, on a
+quiet machine.
 
 | bench | runs in CI | wall time a run in the CI run | CPU a run, one run alone while designing |
 |---|---|---|---|
-| ramp (whole circuit, one corner) | 3 | 40-41 min | 16.5 min tt, 17.9 min slow, 19.9 min fast (comparator schematic, loaded machine) |
-| trim (one mismatch sample) | 80 | 104-371 s, median 204 s | 89-107 s at slow (schematic); 104 s at fast (extracted) |
-| trimrange | 3 | 126-138 s | 107-169 s (schematic) |
-| latch | 3 + 3 in signoff/comparator.toml | 145-152 s, 172-182 s | 127-151 s (schematic) |
-| noise | 3 | 22-24 s | 20-28 s |
-| logic | 1 | 8 s | |
-| faults: trim_string_bends (trimrange at 3 corners), help_tail_one_side (latch at 3 corners) | 1 + 1 | 140 s, 154 s | |
+| ramp (whole circuit, one corner) | 3 | 10.7-11.1 min | 10.8 min at tt |
+| trim (one mismatch sample) | 80 | 45-63 s, median 51 s | 50 s (80 samples at slow and fast in 66 CPU-min) |
+| trimrange | 3 | 71-76 s | 89 s at slow |
+| latch | 3 + 3 in signoff/comparator.toml | 114-117 s | 129 s at slow |
+| noise | 3 | 18-19 s | 20 s at slow |
+| logic | 1 | 9 s | |
+| faults: trim_string_bends (trimrange at 3 corners), help_tail_one_side (latch at 3 corners) | 1 + 1 | 82 s, 153 s | |
 
 ## Documents
 

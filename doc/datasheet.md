@@ -43,9 +43,11 @@ restored. The logic registers it on the rising edge that ends the cycle and swit
 its controls leave as complements (ctl_b), which drive each bottom plate's clocked inverter directly.
 dout and valid follow one conversion later.
 
-The top plates follow the input through the top-plate switches with a time constant of about 80 ns at slow
-(8.4 ns at tt, 2.9 ns at fast), so the input is sampled that much before s_top opens (an aperture delay). On the
-ramp bench's slope it reads as about 1.1 LSB of offset at slow; at 19 kHz it costs nothing measurable.
+The top plates follow the input through the top-plate switches with a time constant of about 60 ns at slow and
+under 10 ns at tt and fast, so the input is sampled that much before s_top opens (an aperture delay). The 60 ns
+is the 80 ns measured with the earlier minimum-length PMOS, scaled by the switch's resistance near vcm at slow
+(17 against 23 kΩ, operating points). On the ramp bench's slope it reads as about 0.8 LSB of offset at slow; at
+19 kHz it costs nothing measurable.
 
 In test mode (tm high) the input switches are off, every split pair sits at its mid state and the top plates are
 held at vcm, so the comparator sees its own offset; cen stays high and cmp shows a decision every cycle, valid
@@ -74,21 +76,21 @@ latch nodes' difference during integration for that choice.
 ## Results
 
 Figures marked **extracted** come from `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit
-48c3089 on 2026-12-23, with the comparator extracted from its drawn layout (Magic, capacitance only) and the
+a8afbc1 on 2026-12-23, with the comparator extracted from its drawn layout (Magic, capacitance only) and the
 other blocks as schematics. Figures marked **schematic** come from `signoff sim signoff/adc.toml latch noise
-trimrange --schematic` on the same commit, with the comparator's schematic (no wire loads) in its place. The
+trimrange --schematic` on the same circuits, with the comparator's schematic (no wire loads) in its place. The
 trim search and the ramp were not run on the schematic in this pass.
 
 | figure | limit | tt | slow | fast | kind |
 |---|---|---|---|---|---|
-| ramp error from the best-fit line, 16 codes (LSB) | ≤ 2 | 0.43 | 1.53 | 0.50 | extracted |
-| ramp gain error (%) | | +0.001 | -0.064 | -0.006 | extracted |
-| ramp offset error (LSB) | | -0.15 | -1.03 | +0.03 | extracted |
-| power from the core supply and the reference (µW) | ≤ 48 at tt | 41.6 | 34.8 | 49.8 | extracted |
+| ramp error from the best-fit line, 16 codes (LSB) | ≤ 2 | 0.43 | 0.52 | 0.50 | extracted |
+| ramp gain error (%) | | +0.001 | -0.029 | -0.006 | extracted |
+| ramp offset error (LSB) | | -0.15 | -0.78 | +0.03 | extracted |
+| power from the core supply and the reference (µW) | ≤ 48 at tt | 41.5 | 34.8 | 49.7 | extracted |
 | trim code chosen by the ramp's test-mode trim | | 32 | 32 | 32 | extracted |
-| trim range, smaller side (mV) | ≥ 25 | 28.30 | 27.61 | 28.72 | extracted |
+| trim range, smaller side (mV) | ≥ 25 | 28.32 | 28.08 | 28.71 | extracted |
 | trim steps, all 64 codes (mV) | | 0.902-0.903 | 0.895 | 0.911-0.918 | extracted |
-| correction-to-input gain of the trim | | 0.9999 | 0.9993 | 0.9999 | extracted |
+| correction-to-input gain of the trim | | 1.0000 | 0.9999 | 1.0002 | extracted |
 | latch regeneration time constant tau (ns) | ≤ 1 | 0.309 | 0.366 | 0.270 | extracted |
 | largest deviation of the tau fit's slopes (%) | | 43 | 46 | 48 | extracted |
 | pre-gain of the integration | | 10.6 | 12.5 | 10.0 | extracted |
@@ -97,11 +99,11 @@ trim search and the ramp were not run on the schematic in this pass.
 | decision ready after the falling edge (ns) | | 25.7 | 31.4 | 24.8 | extracted |
 | kickback on floating plates over a cycle (µV) | | 5.9 | 7.2 | 4.8 | extracted |
 | recovery after a -0.5 V residue, decision held past the edge | | yes, yes | yes, yes | yes, yes | extracted |
-| comparator noise, input-referred, an estimate from .noise (mV rms) | ≤ 0.4 | 0.263 | 0.236 | 0.309 | extracted |
-| offset after trim, 40 samples (mV) | ±1 | | -0.43 to +0.44 | -0.46 to +0.45 | extracted |
-| offset after trim, mean and sigma of the 40 (mV) | | | +0.06, 0.25 | -0.02, 0.26 | extracted |
-| offset before trim, same samples (mV) | | | -5.5 to +8.7 | -5.8 to +8.4 | extracted |
-| trim range, smaller side (mV) | ≥ 25 | 28.29 | 27.59 | 28.70 | schematic |
+| comparator noise, input-referred, an estimate from .noise (mV rms) | ≤ 0.4 | 0.263 | 0.237 | 0.309 | extracted |
+| offset after trim, 40 samples (mV) | ±1 | | -0.38 to +0.44 | -0.45 to +0.43 | extracted |
+| offset after trim, mean and sigma of the 40 (mV) | | | +0.07, 0.27 | -0.01, 0.26 | extracted |
+| offset before trim, same samples (mV) | | | -8.2 to +6.1 | -8.5 to +6.1 | extracted |
+| trim range, smaller side (mV) | ≥ 25 | 28.29 | 28.06 | 28.70 | schematic |
 | latch tau (ns), largest slope deviation under 0.6 % | ≤ 1 | 0.408 | 0.497 | 0.382 | schematic |
 | pre-gain of the integration | | 6.4 | 7.8 | 5.7 | schematic |
 | integration window (ns) | | 2.26 | 2.32 | 2.25 | schematic |
@@ -117,13 +119,11 @@ with gm t_int / C_L within 15 %.
 
 The offset before trim is the trimmed trip point plus the trim voltage of the chosen code (the correction pair's
 gain is 1.000 within 0.1 %, above). The offset after trim is the trip point of the chosen code, the nearer of the
-two codes around the threshold. At slow sample 22 and fast sample 5 the first run stopped with ngspice's
-'timestep too small' and ran through again with a tighter truncation check; signoff voids such runs, so the row
-trim_offset stands open in signoff/pending, and the ranges above include the two reruns. Every one of the 80
-lies within the stretch row's ±0.5 mV.
+two codes around the threshold. Every one of the 80 lies within the stretch row's ±0.5 mV, and no run stopped in
+the simulator. The schematic trim range at fast is a rerun with a tighter truncation check after ngspice's
+'timestep too small', which signoff voids (Design failures, Comparator).
 
-The ramp's offset at slow is the aperture delay above: the 15 ramp codes fit a line about 1.1 LSB lower than the
-first, flat sample, which the delay does not move. The ramp error at slow (1.53 LSB) is that first code.
+The ramp's offset at slow is mostly the aperture delay above.
 
 Not characterised yet: SNDR and the behavioural model, the model's agreement with the ramp, and the logic's
 layout flow; each stands in signoff/pending.

@@ -62,7 +62,8 @@ against about 0.1 us for vtrp - vtrn. The correction pair's own tail rejects the
 24 kohm at slow, so with the array's 3.3 pF the top plates trail the input with about 80 ns (8.4 ns at tt, 2.9 ns at
 fast). The converter samples the input that much before s_top opens, while the ramp bench records the input at the
 s_top edge; at the ramp's 26.3 mV/us that is 1.1 LSB. A DC input at slow puts the 511/512 transition at +0.46 mV.
-Fix: none in the circuit; the datasheet states the aperture delay, which costs nothing at 19 kHz.
+Fix: none in the circuit; the datasheet states the aperture delay, which costs nothing at 19 kHz. Since the
+switch's PMOS was lengthened (next entry) it conducts better at slow, and the ramp's offset there is -0.78 LSB.
 
 **Top-plate hold at ff 1.08 V 70 C.** With the plate near 1 V the 8 um PMOS of the top-plate switch leaked about
 0.9 nA (its gate is only 80 mV above the plate at 1.08 V), the NMOS about 0.8 nA at the other plate, and at full
@@ -151,6 +152,18 @@ signoff/adc.toml trim --corner slow,fast`, extracted comparator) stopped once at
 falling clock edge (ngspice named ibias) and fast sample 10 at the start of one (it named clk). Both ran through
 with trtol 3. The stop rate is the same as before, one run in forty, and the record of the three screens above
 stands.
+
+**KLU did not remove the stops.** A fourth attempt ran the trim bench with `.options klu` (KLU in place of
+Sparse) over the same 80 samples: 32 of them failed, most at fast with 'timestep too small' and slow sample 5 with
+a singular matrix at a PSP noise node, against one in forty with Sparse. Sparse stays.
+
+**No stop in the CI run of the present circuit.** In the clean-clone CI run of commit a8afbc1 none of the 80 trim
+runs, the three trim-range runs, the three ramps and the fault's three trim-range runs stopped, so trim_offset is
+met there and no longer stands in signoff/pending. The stops are not gone: on the same circuit the trim-range bench
+stopped at ss 1.08 V 70 C (`make crossings`) and at fast on the comparator's schematic (`--schematic`), and the
+fast-corner stop fell at 6.458 us, 15.5 clock periods, where fast sample 10 of the trim screen above and the
+ff 1.08 V 70 C trim-range run of the earlier crossings had stopped too. The benches keep their retry with a tighter
+truncation check for such runs, and signoff voids any run that prints one.
 
 **Cascode headroom fell with the input.** With the window ended by a 0.15/1.5 um sense pair, the smaller cascode
 headroom at slow was 0.137 V at 1 mV of input but 0.051 V at 100 mV (0.045 V at ss 1.08 V 70 C), because one
