@@ -127,7 +127,7 @@ its failing case, severity, fix and covering test or run.
        the restoring latch fired; the NAND RS latch started balanced, and the latch's reset and tail switches moved
        together.
      - Breaks the check of a binding row
-     - The reset switch opens only once the tail is off (reset = tailon AND window). The RS latch is of NOR gates, set and reset by the restoring latch's outputs, which are never both high, and forced by cen low, so no run starts it balanced. Three screens of 40 samples and a fourth attempt with KLU were recorded (Design failures, Comparator). In the CI run of the present circuit no run stopped, so trim_offset is met; outside CI about one run in forty still stops (a crossing and a schematic run of the trim range bench), so the trim benches keep a retry with a tighter truncation check, which signoff voids.
+     - The reset switch opens only once the tail is off (reset = tailon AND window). The RS latch is of NOR gates, set and reset by the restoring latch's outputs, which are never both high, and forced by cen low, so no run starts it balanced. Three screens of 40 samples and a fourth attempt with KLU were recorded (Design failures, Comparator). In the CI run of the present circuit no run stopped, so trim_offset is met; outside CI about one run in forty still stops (a crossing and a schematic run of the trim range bench), so the trim benches keep a retry with a tighter truncation check, which signoff voids, and the stops stand in signoff/pending as a 'tool:' row, simulator_stops.
      - ``trim`` at slow and fast, 40 samples each, and ``trimrange``: every stop is printed, and signoff voids the run.
    * - C3
      - The integration window had no bound: at slow the latch nodes ended 0.097 V below the summing node, and 2 fF
@@ -144,7 +144,7 @@ its failing case, severity, fix and covering test or run.
    * - C5
      - tau grows 0.025-0.030 ns for each fF on a latch node; 6 fF more took it from 0.57 to 0.72 ns at slow.
      - Degrades margin of latch_tau once extracted
-     - A small PMOS regeneration-help pair, switched on after integration. The drawn latch nodes are mirror-symmetric, 7.9 fF each on the extraction, over the 5 fF aim (Design failures, Layout).
+     - A small PMOS regeneration-help pair, switched on after integration. The drawn latch nodes are mirror-symmetric, 7.9 fF each on the extraction, over the 5 fF aim. Three attempts to lower it (channel pitch, track width, shared diffusions) gave 7.9-9.3 fF, since a tighter drawing moves capacitance between the nodes (Design failures, Layout); the figure stands in signoff/pending as latch_node_wiring.
      - ``latch`` on the extracted comparator in both configurations (rows latch_tau).
    * - C6
      - The comparator benches fed the inputs from an ideal source through 2 kohm, replaced the trim DAC by an ideal

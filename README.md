@@ -58,8 +58,9 @@ the extraction).
 
 No run in the CI run stopped in the simulator. \* The schematic run's trim range bench at fast stopped with
 ngspice's 'timestep too small' and ran through again with a tighter truncation check; signoff voids such a run, so
-that figure is the rerun's (doc/failures.md, Comparator). The fitted latch_tau on the extraction is uneven (its
-slopes lie 43-48 % apart) and probably reads low.
+that figure is the rerun's (doc/failures.md, Comparator). Such stops, about one run in forty outside CI, stand in
+signoff/pending as a 'tool:' row. The fitted latch_tau on the extraction is uneven (its slopes lie 43-48 % apart)
+and probably reads low.
 
 ## Commands
 

@@ -134,7 +134,9 @@ The comparator is drawn by layout/comparator.py from the kit's PCells: the input
 common-centroid quad with dummies, the latch pair and clamps interleaved, the differential core mirrored about its
 axis. The cell is 48.4 µm by 185.9 µm, 9,046 µm² (signoff's figure comparator.area_um2), with DRC
 0 and an LVS match in `signoff run signoff/comparator.toml`; the latch nodes carry 7.9 fF of wiring each, 2.3 fF of it
-between them, against the plan's 5 fF.
+between them (Magic's extraction in that signoff run; the drawing is unchanged since 0c1d5c7), against the plan's
+5 fF. Three attempts to lower it are recorded in the design failures (Layout), and the figure stands in
+signoff/pending; latch_tau on the extraction is within its limit at every corner.
 
 ![Drawn comparator](plots/comparator_layout.png)
 

@@ -194,6 +194,23 @@ own bands with local routes. lp and ln are now 7.95 and 7.91 fF (2.3 fF of it be
 5 fF: about 13 device terminals hang on each node, and the kit's PCells give no shared diffusion between the latch
 and clamp devices.
 
+**Latch-node wiring stays at 7.9 fF a node against the plan's 5 fF (three attempts).** Each variant was drawn by a
+scratch copy of layout/comparator.py and extracted with Magic in the settings of signoff's extraction (capacitance
+only), outside signoff; each figure is lp's whole wiring capacitance and, in brackets, its part between lp and ln.
+As drawn: 7.95 fF (2.31). First attempt, the latch channel's track pitch at 0.6, 1.0, 1.5 or 3.0 um in place of
+2.0: 9.3 (4.3), 8.1 (2.9), 7.9 (2.5) and 8.3 fF (2.2). Second, its tracks 0.2 um wide in place of 0.24: 7.9 fF
+(2.3). Third, shared diffusions (the kit's PCells abutted): the clamps in one chain ln-lp-ln and the pair in one
+chain lp-tail-ln with gate contacts over the fingers, 8.3 fF (3.6); the pair alone abutted, 8.3 fF (3.1). Cause:
+the clamps, the reset switch and the cross-coupled pair each join lp to ln, so every unit puts an lp strip beside
+an ln strip, and a tighter drawing turns capacitance to ground into capacitance between the nodes, which counts
+twice in regeneration. Estimated from the drawn net's shapes with Magic's coefficients, lp's wiring is about
+3.1 fF in the channel (metal2 tracks 1.7, metal1 stubs 1.4), 3.1 fF in the latch row (gate poly 1.5, metal1 1.6)
+and 1.0 fF in the cascode row. A floorplan with each node's devices on its own side of a point-symmetric chain
+would need about 4 fF by the same kind of estimate, but it gives up the mirror symmetry on which lp and ln balance
+(0.03 fF of imbalance from the help tail, the layout fault, costs the smallest decision). Not fixed: the drawing
+stays, and the figure stands in signoff/pending. latch_tau is 0.27-0.44 ns on the extraction at every corner and
+crossing against the 0.8 ns aim; at C5's 0.025-0.030 ns a fF, the 2.9 fF over the plan cost about 0.08 ns.
+
 **The window node is six times the schematic's estimate.** Drawn, the window node carries about 6 fF and each
 firing-delay node about 4 fF, against 0.5-1 fF estimated, so on the extraction the window closed later (4.3 ns at
 slow against 2.6 ns) and the cascode headroom at slow fell to 0.071 V. Fix: a 0.5/1.5 um sense pair; the
