@@ -27,6 +27,7 @@ convert: setup rtl layout
 test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	@echo 'Open items, signoff/pending:'; cat signoff/pending
 
 # drawn comparator
 PDK_ROOT ?= /opt/pdk

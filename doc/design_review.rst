@@ -144,7 +144,7 @@ its failing case, severity, fix and covering test or run.
    * - C5
      - tau grows 0.025-0.030 ns for each fF on a latch node; 6 fF more took it from 0.57 to 0.72 ns at slow.
      - Degrades margin of latch_tau once extracted
-     - A small PMOS regeneration-help pair, switched on after integration. The drawn latch nodes are mirror-symmetric, 7.9 fF each on the extraction, over the 5 fF aim. Three attempts to lower it (channel pitch, track width, shared diffusions) gave 7.9-9.3 fF, since a tighter drawing moves capacitance between the nodes (Design failures, Layout); the figure stands in signoff/pending as latch_node_wiring.
+     - A small PMOS regeneration-help pair, switched on after integration. The drawn latch nodes are mirror-symmetric, 7.9 fF each on the extraction, over the 5 fF aim. Three attempts to lower it (channel pitch, track width, shared diffusions) gave 7.9-9.3 fF, since a tighter drawing moves capacitance between the nodes; a fourth, point-symmetric drawing reached 5.4 fF with an even tau fit (0.43-0.56 ns) but cut the cascode headroom at ss 1.08 V 70 C to 0.094 V and failed the noise deck's pre-gain check at a crossing, and was not kept (Design failures, Layout). The figure stands in signoff/pending as latch_node_wiring.
      - ``latch`` on the extracted comparator in both configurations (rows latch_tau).
    * - C6
      - The comparator benches fed the inputs from an ideal source through 2 kohm, replaced the trim DAC by an ideal

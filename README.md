@@ -60,7 +60,8 @@ No run in the CI run stopped in the simulator. \* The schematic run's trim range
 ngspice's 'timestep too small' and ran through again with a tighter truncation check; signoff voids such a run, so
 that figure is the rerun's (doc/failures.md, Comparator). Such stops, about one run in forty outside CI, stand in
 signoff/pending as a 'tool:' row. The fitted latch_tau on the extraction is uneven (its slopes lie 43-48 % apart)
-and probably reads low.
+and reads low: a trial drawing whose fit was even gave 0.43-0.56 ns at the three corners, extracted (doc/failures.md,
+Layout).
 
 ## Commands
 

@@ -135,8 +135,9 @@ common-centroid quad with dummies, the latch pair and clamps interleaved, the di
 axis. The cell is 48.4 µm by 185.9 µm, 9,046 µm² (signoff's figure comparator.area_um2), with DRC
 0 and an LVS match in `signoff run signoff/comparator.toml`; the latch nodes carry 7.9 fF of wiring each, 2.3 fF of it
 between them (Magic's extraction in that signoff run; the drawing is unchanged since 0c1d5c7), against the plan's
-5 fF. Three attempts to lower it are recorded in the design failures (Layout), and the figure stands in
-signoff/pending; latch_tau on the extraction is within its limit at every corner.
+5 fF. Four attempts to lower it are recorded in the design failures (Layout), and the figure stands in
+signoff/pending; latch_tau on the extraction is within its limit at every corner. Its fit there is uneven and reads
+low: a trial drawing whose fit was even gave 0.43-0.56 ns at tt, slow and fast, extracted, outside CI.
 
 ![Drawn comparator](plots/comparator_layout.png)
 

@@ -207,9 +207,28 @@ twice in regeneration. Estimated from the drawn net's shapes with Magic's coeffi
 3.1 fF in the channel (metal2 tracks 1.7, metal1 stubs 1.4), 3.1 fF in the latch row (gate poly 1.5, metal1 1.6)
 and 1.0 fF in the cascode row. A floorplan with each node's devices on its own side of a point-symmetric chain
 would need about 4 fF by the same kind of estimate, but it gives up the mirror symmetry on which lp and ln balance
-(0.03 fF of imbalance from the help tail, the layout fault, costs the smallest decision). Not fixed: the drawing
-stays, and the figure stands in signoff/pending. latch_tau is 0.27-0.44 ns on the extraction at every corner and
+(0.03 fF of imbalance from the help tail, the layout fault, costs the smallest decision). The drawing
+stays for now (see the next entry), and the figure stands in signoff/pending. latch_tau is 0.27-0.44 ns on the extraction at every corner and
 crossing against the 0.8 ns aim; at C5's 0.025-0.030 ns a fF, the 2.9 fF over the plan cost about 0.08 ns.
+
+**A point-symmetric latch core met most of the wiring aim but broke two margins (fourth attempt).** The latch
+core was redrawn so that lp's wiring lies above the latch devices and ln's below: the clamps and the pair in one
+diffusion of 1 um fingers (strips lp ln tail lp ln tail ln lp tail ln lp), each node's gates and strips on a
+metal1 comb, the reset switches and window sense devices at the two ends, and each half the other turned 180
+degrees. Figures from `signoff run signoff/comparator.toml` (DRC 0, LVS match, extracted) and from
+`signoff sim crossings/crossings.toml latch noise trimrange` on that drawing, outside CI; the drawing was not
+kept. lp and ln carried 5.34 and 5.37 fF of wiring, 1.23 fF of it between them (was 7.95, 2.31), and the tau fit
+became even: latch_tau 0.43 / 0.56 / 0.43 ns at tt, slow and fast with the fit's slopes within 15-22 % (was
+0.31 / 0.37 / 0.27 ns with 43-48 %), 0.41-0.58 ns at the crossings. Two slips tried in that drawing (one end's
+reset route turned inwards across the ln comb, or one window sense drain dropped across it) moved the trip point
+by about 250 uV, spread the slopes to 39-67 % and made tau read 0.24-0.30 ns, so it is unequal kicks as the
+window closes, not regeneration, that make the present drawing's fitted tau low. But with less capacitance on
+the latch nodes they rose further within the window, and the window, reset and help-tail nodes, routed from both
+ends, grew to 11.3, 10.8 and 10.2 fF (6.0, 4.2 and 6.6 drawn): the integration shortened to 3.3 ns (3.7), the
+smaller cascode headroom at ss 1.08 V 70 C fell to 0.094 V against the 0.1 V bound, and at ff with worst-case
+passives the pre-gain measured 11.11 against gm t_int / C_L = 9.12 (+22 %), so the noise deck gives no estimate.
+Not adopted: a drawing under 5 fF needs the window sense pair and the integration sized again for the smaller
+capacitance, a change to the comparator's circuit with its own review. The mirrored drawing stays.
 
 **The window node is six times the schematic's estimate.** Drawn, the window node carries about 6 fF and each
 firing-delay node about 4 fF, against 0.5-1 fF estimated, so on the extraction the window closed later (4.3 ns at
