@@ -82,13 +82,13 @@ its reason, in signoff/pending; that list is printed by every run and holds ever
 specification that is not met or not built yet.
 
 The whole `.ci/run` of commit a8afbc1, on a clean clone with an empty HOME and nothing else running, took 21.2 min
-on this 8-core machine (130 min of CPU) and exited 0; on 2 cores its CPU would need about 65 min (an estimate; CI was not run on 2 cores). The CI run of cea6362,
-which changes documents and signoff/pending only, took 20.9 min and 133 min of CPU and gave the same table, as did
-those of 5d8cc6b (19.6 min, 123 min of CPU) and 49b40c6 (21.7 min, 137 min of CPU; documents, signoff/pending and
-`make test` printing the open items), each with exit 0 and no run stopped in the simulator.
-`make convert` on that clone took 10.6 min of CPU (layout, extraction and the ramp at tt). The wall times
-below are a run's in that CI run, read from its run folders; the CPU times are single runs while designing, on a
-quiet machine.
+on this 8-core machine (130 min of CPU) and exited 0; on 2 cores its CPU would need about 65 min (an estimate; CI
+was not run on 2 cores). The CI run of cea6362, which changes documents and signoff/pending only, took 20.9 min and
+133 min of CPU and gave the same table, as did those of 5d8cc6b (19.6 min, 123 min of CPU) and 49b40c6 (21.7 min,
+137 min of CPU; documents, signoff/pending and `make test` printing the open items), each with exit 0 and no run
+stopped in the simulator. `make convert` on the clone of cea6362 took 10.6 min of CPU (layout, extraction and the
+ramp at tt). The wall times below are a run's in the CI run of a8afbc1, read from its run folders; the CPU times
+are single runs while designing, on a quiet machine.
 
 | bench | runs in CI | wall time a run in the CI run | CPU a run, one run alone while designing |
 |---|---|---|---|

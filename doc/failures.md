@@ -206,10 +206,9 @@ an ln strip, and a tighter drawing turns capacitance to ground into capacitance 
 twice in regeneration. Estimated from the drawn net's shapes with Magic's coefficients, lp's wiring is about
 3.1 fF in the channel (metal2 tracks 1.7, metal1 stubs 1.4), 3.1 fF in the latch row (gate poly 1.5, metal1 1.6)
 and 1.0 fF in the cascode row. A floorplan with each node's devices on its own side of a point-symmetric chain
-would need about 4 fF by the same kind of estimate, but it gives up the mirror symmetry on which lp and ln balance
-(0.03 fF of imbalance from the help tail, the layout fault, costs the smallest decision). The drawing
-stays for now (see the next entry), and the figure stands in signoff/pending. latch_tau is 0.27-0.44 ns on the extraction at every corner and
-crossing against the 0.8 ns aim; at C5's 0.025-0.030 ns a fF, the 2.9 fF over the plan cost about 0.08 ns.
+would need about 4 fF by the same kind of estimate; the next entry tries it. The drawing stays, and the figure
+stands in signoff/pending. latch_tau is 0.27-0.44 ns on the extraction at every corner and crossing against the
+0.8 ns aim; at C5's 0.025-0.030 ns a fF, the 2.9 fF over the plan cost about 0.08 ns.
 
 **A point-symmetric latch core met most of the wiring aim but broke two margins (fourth attempt).** The latch
 core was redrawn so that lp's wiring lies above the latch devices and ln's below: the clamps and the pair in one
