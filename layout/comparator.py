@@ -27,6 +27,7 @@ RAIL = 0.5
 DEVGAP = 0.25
 AXIS = 1.3  # half gap at the axis, room for the latch-node crossover
 CROSS = 0.45  # crossover legs either side of the axis
+CROSS_STEP = 0.6  # nested crossovers, outwards
 
 SWAP = {}
 for a, b in [('lp', 'ln'), ('sp', 'sn'), ('inp', 'inn'), ('vtrp', 'vtrn'), ('ra', 'rb'), ('qa', 'qb'),
@@ -210,9 +211,10 @@ class Row:
     # kind n: vss rail with a substrate tie; p: vdd rail with a well tie; c: capacitors, no rail.
     # left and right: lists from the outer end to the axis, the right one drawn mirrored; mid: centred, unmirrored.
     # far: nets on bars between rail and devices, the first nearest the rail
-    def __init__(self, name, kind, left=(), right=(), mid=(), far=(), flush=False):
-        # flush: devices' channel ends in line, so the short devices' stubs are short too
-        self.name, self.kind, self.flush = name, kind, flush
+    def __init__(self, name, kind, left=(), right=(), mid=(), far=(), flush=False, apart=False):
+        # flush: devices' channel ends in line, so the short devices' stubs are short too. apart: each half takes
+        # its own way to the channel, for a band whose tracks swap at the axis
+        self.name, self.kind, self.flush, self.apart = name, kind, flush, apart
         self.left, self.right, self.mid = list(left), list(right), list(mid)
         self.far = list(far)
         self.rail = {'n': 'vss', 'p': 'vdd'}.get(kind)
@@ -274,7 +276,8 @@ class Row:
         yj = (self.fr * pya.Point(0, db(self.height - 0.15))).y / 1000
         groups = []
         for st in ch:
-            if groups and groups[-1][-1][0] == st[0] and st[1] - groups[-1][-1][1] < 3.0:
+            across = self.apart and groups and groups[-1][-1][1] < 0 < st[1]
+            if groups and groups[-1][-1][0] == st[0] and st[1] - groups[-1][-1][1] < 3.0 and not across:
                 groups[-1].append(st)
             else:
                 groups.append([st])
@@ -376,7 +379,8 @@ class Tracks:
         self.vias[k].append(x)
         return True
 
-    def draw(self, ports):
+    def draw(self, ports, labelled):
+        at = self.cross_at()
         segs = {}
         for net, x, kind in self.points:
             i = self.index(net, x)
@@ -385,32 +389,43 @@ class Tracks:
             e[0], e[1] = min(e[0], x), max(e[1], x)
         for (i, side), (a, b, net) in segs.items():
             y = self.ys[i]
-            if side and self.crosses(net):
-                # the latch nodes swap tracks at the axis
+            if side and net in at:
+                # a pair swaps tracks at the axis
                 if side < 0:
-                    b = -CROSS
+                    b = -at[net]
                 else:
-                    a = CROSS
+                    a = at[net]
             grow = math.ceil(max(0.0, 0.62 - (b - a + 0.4)) / 0.01) * 0.005  # metal2 minimum area
             arect('m2', a - 0.2 - grow, y - TW / 2, b + 0.2 + grow, y + TW / 2)
-            if net in ports:
+            if net in ports and net not in labelled:
+                labelled.add(net)
                 label('m2', net, (a + b) / 2, y)
         for p, q in self.cross_pairs():
             ya, yb = self.ys[self.nets.index(p)], self.ys[self.nets.index(q)]
+            c = at[p]
             # p (left, lower track) rises on metal3 and crosses; q (left, upper track) drops on metal1
-            asquare('via2', -CROSS, ya, 0.19)
-            arect('m3', -CROSS - 0.15, ya - 0.15, -CROSS + 0.15, yb + 0.15)
-            arect('m3', -CROSS - 0.15, yb - 0.15, CROSS + 0.15, yb + 0.15)
-            asquare('via2', CROSS, yb, 0.19)
-            asquare('via1', -CROSS, yb, 0.19)
-            asquare('m1', -CROSS, yb, 0.3)
-            arect('m1', -CROSS - 0.1, ya, -CROSS + 0.1, yb)
-            arect('m1', -CROSS - 0.1, ya - 0.1, CROSS + 0.1, ya + 0.1)
-            asquare('m1', CROSS, ya, 0.3)
-            asquare('via1', CROSS, ya, 0.19)
+            asquare('via2', -c, ya, 0.19)
+            arect('m3', -c - 0.15, ya - 0.15, -c + 0.15, yb + 0.15)
+            arect('m3', -c - 0.15, yb - 0.15, c + 0.15, yb + 0.15)
+            asquare('via2', c, yb, 0.19)
+            asquare('via1', -c, yb, 0.19)
+            asquare('m1', -c, yb, 0.3)
+            arect('m1', -c - 0.1, ya, -c + 0.1, yb)
+            arect('m1', -c - 0.1, ya - 0.1, c + 0.1, ya + 0.1)
+            asquare('m1', c, ya, 0.3)
+            asquare('via1', c, ya, 0.19)
 
-    def crosses(self, net):
-        return any(net in pq for pq in self.cross_pairs())
+    def cross_at(self):
+        # nested pairs, the innermost nearest the axis; pairs that interleave would short
+        pairs = sorted(self.cross_pairs(), key=lambda pq: self.nets.index(pq[1]) - self.nets.index(pq[0]))
+        at = {}
+        for k, (p, q) in enumerate(pairs):
+            i, j = self.nets.index(p), self.nets.index(q)
+            for p2, q2 in pairs[:k]:
+                if not i < self.nets.index(p2) < self.nets.index(q2) < j:
+                    raise ValueError('crossovers of %s interleave: %s, %s' % (self.name, p, p2))
+            at[p] = at[q] = CROSS + CROSS_STEP * k
+        return at
 
     def cross_pairs(self):
         if not self.swap:
@@ -548,7 +563,7 @@ def floorplan():
     # folding sources a b b a, the bias diodes halved at the ends
     fold_l = [P(0.25, 5, 1, 'ncasc', 'ncasc', 'vdd'), P(1, 2, 1, 'nfold', 'nfold', 'vdd'),
               P(4, 2, 2, 'sp', 'nfold', 'vdd'), P(4, 2, 2, 'sn', 'nfold', 'vdd')]
-    fold = Row('fold', 'p', fold_l, mirror(fold_l, False))
+    fold = Row('fold', 'p', fold_l, mirror(fold_l, False), apart=True)
     # a pair's quad: a b b a over b a a b, dummies at the ends, one device of its own outside on each side
     def quad(name, gate_p, gate_n, tail, outside_left, outside_right):
         def a():
@@ -557,8 +572,8 @@ def floorplan():
         def b():
             return [dummy(4, 0.5), N(4, 0.5, 1, 'sn', gate_n, tail), N(4, 0.5, 1, 'sp', gate_p, tail)]
 
-        return (Row(name + '_a', 'n', [outside_left] + a(), [outside_right] + a()),
-                Row(name + '_b', 'n', b(), b()))
+        return (Row(name + '_a', 'n', [outside_left] + a(), [outside_right] + a(), apart=True),
+                Row(name + '_b', 'n', b(), b(), apart=True))
 
     # input pair with the anti-collapse clamps outside, correction pair with the neutralisation devices outside
     in_a, in_b = quad('in', 'inp', 'inn', 'taili', N(0.5, 4, 1, 'vdd', 'vdd', 'sp'), N(0.5, 4, 1, 'vdd', 'vdd', 'sn'))
@@ -578,14 +593,34 @@ def floorplan():
         ('latch', core, ['lp', 'ln'], casc, True),
         ('rl', rl_p, ['outn_m2', 'outn_m1', 'outp_m', 'rs', 'ra', 'rb', 'qa', 'qb', 'fireb', 'cenb', 'outn', 'outp'],
          rl_n, False),
-        ('fold', fold, ['sn', 'sp', 'nfold', 'ncasc'], None, False),
-        ('in', in_a, ['vdd', 'inp', 'sp', 'taili', 'sn', 'inn'], None, False),
-        ('in2', in_b, ['inp', 'sp', 'taili', 'sn', 'inn'], None, False),
-        ('cor', cor_a, ['vtrp', 'sp', 'tailc', 'sn', 'vtrn'], None, False),
-        ('cor2', cor_b, ['vtrp', 'sp', 'tailc', 'sn', 'vtrn'], None, False),
+        # the preamp's bands swap their tracks at the axis as the latch band does, so each p net runs the near
+        # track on one half and the far one on the other; the band below each quad band lists its pairs the other
+        # way round, so the p and n nets take the metal3 leg of the crossovers in turn
+        ('fold', fold, ['sn', 'sp', 'nfold', 'ncasc'], None, True),
+        ('in', in_a, ['vdd', 'inp', 'sp', 'taili', 'sn', 'inn'], None, True),
+        ('in2', in_b, ['inn', 'sn', 'taili', 'sp', 'inp'], None, True),
+        ('cor', cor_a, ['vtrp', 'sp', 'tailc', 'sn', 'vtrn'], None, True),
+        ('cor2', cor_b, ['vtrn', 'sn', 'tailc', 'sp', 'vtrp'], None, True),
         ('bias', bias_a, ['ibias', 'nbias', 'taili', 'tailc', 'nfold', 'ncasc'], bias_b, False),
-        ('caps', caps_a, ['sp', 'sn', 'vdd', 'ncasc', 'nfold', 'nbias', 'vss'], caps_b, False),
+        ('caps', caps_a, ['sp', 'sn', 'vdd', 'ncasc', 'nfold', 'nbias', 'vss'], caps_b, True),
     ]
+
+
+def guard(hw, rows):
+    # the pairs' rows lie between two tie rails (the first pair row's and the bias row's); ties down both sides
+    # close the ring, under the tracks, at the outer end of the rails
+    y1, y2 = rows[0].y0 + 0.07, rows[-1].y0 + 0.43
+    busy = [(r.y0 - 0.3, r.y0 + RAIL + 0.3) for r in rows]
+    for sx in (-1, 1):
+        x1, x2 = sx * (hw - 0.36), sx * hw
+        arect('activ', x1, y1, x2, y2)
+        arect('psd', sx * (hw - 0.56), y1 - 0.1, sx * (hw + 0.3), y2 + 0.1)
+        arect('m1', sx * (hw - 0.31), y1, sx * (hw - 0.05), y2)
+        k = y1 + 0.2
+        while k + 0.16 < y2 - 0.1:
+            if not any(a < k + 0.16 and k < b for a, b in busy):
+                arect('cont', sx * (hw - 0.26), k, sx * (hw - 0.10), k + 0.16)
+            k += 0.5
 
 
 def draw(bands, verticals, ports):
@@ -638,6 +673,7 @@ def draw(bands, verticals, ports):
     top_y = y
     for r in rows:
         r.rails(hw, strap)
+    guard(hw, [r for r in rows if r.name in ('in_a', 'in_b', 'cor_a', 'cor_b', 'bias_a')])
     # verticals: metal3 from one set of tracks to another
     for net, x, refs in verticals:
         yy = []
@@ -657,28 +693,36 @@ def draw(bands, verticals, ports):
                     tr.points.append((net, xs, 'v'))
         arect('m3', xs - 0.2, -0.2, xs + 0.2, top_y + 0.2)
         label('m3', net, xs, top_y / 2)
+    labelled = set()
     for tr in tracks.values():
-        tr.draw(ports)
+        tr.draw(ports, labelled)
     return hw, top_y
 
 
 VERTICALS = [
     # latch core to its gates and the restoring latch
-    ('tail', -3.0, ['core', 'gate_n']), ('reset', -5.5, ['core', 'gate']), ('window', 1.49, ['core', 'gate']),
+    # each in a mirrored pair, so that its coupling reaches lp and ln alike
+    ('tail', -3.0, ['core', 'gate_n']), ('tail', 3.0, ['core', 'gate_n']),
+    ('reset', -5.5, ['core', 'gate']), ('reset', 5.5, ['core', 'gate']),
+    ('window', -1.49, ['core', 'gate']), ('window', 1.49, ['core', 'gate']),
     ('rs', -4.3, ['casc', 'rl']), ('ra', -3.37, ['casc', 'rl']), ('rb', 3.37, ['casc', 'rl']),
-    # the help tail crosses the latch channel on both sides, so its rise kicks lp and ln alike
-    ('htail', -3.7, ['casc', 'gate_p']),
-    ('htail', 3.7, ['casc', 'gate_p']),
+    # the help tail crosses the latch channel on both sides, so its rise kicks lp and ln alike, and more than 8 um
+    # (magic's side halo) from the latch nodes' crossover, whose metal3 leg is one node's alone
+    ('htail', -9.0, ['casc', 'gate_p']),
+    ('htail', 9.0, ['casc', 'gate_p']),
     ('eval', -4.5, ['fd', 'clk', 'gate']), ('fireb', 15.5, ['fd', 'rl']), ('cenb', -15.2, ['clk', 'rl']),
     # preamp nodes and bias
     ('sp', -12.0, ['casc', 'fold', 'in', 'in2', 'cor', 'cor2', 'caps']),
     ('sn', 12.0, ['casc', 'fold', 'in', 'in2', 'cor', 'cor2', 'caps']),
-    ('inp', -1.0, ['in', 'in2']), ('inn', 1.0, ['in', 'in2']), ('vtrp', -1.0, ['cor', 'cor2']),
-    ('vtrn', 1.0, ['cor', 'cor2']),
-    ('ncasc', -16.0, ['casc', 'fold', 'bias', 'caps']), ('ncasc', 13.0, ['casc', 'fold']),
-    ('nfold', 14.0, ['fold', 'bias', 'caps']),
-    ('taili', -14.0, ['in', 'in2', 'bias']), ('tailc', -15.0, ['cor', 'cor2', 'bias']),
-    ('nbias', 15.0, ['bias', 'caps']),
+    # outside the crossovers, over the inner devices
+    ('inp', -1.6, ['in', 'in2']), ('inn', 1.6, ['in', 'in2']), ('vtrp', -3.7, ['cor', 'cor2']),
+    ('vtrn', 3.7, ['cor', 'cor2']),
+    # bias and tails in mirrored pairs, so that each crosses the p and the n tracks alike
+    ('ncasc', -14.0, ['casc', 'fold', 'bias', 'caps']), ('ncasc', 14.0, ['casc', 'fold', 'bias', 'caps']),
+    ('nfold', -15.0, ['fold', 'bias', 'caps']), ('nfold', 15.0, ['fold', 'bias', 'caps']),
+    ('nbias', -16.0, ['bias', 'caps']), ('nbias', 16.0, ['bias', 'caps']),
+    ('taili', -17.0, ['in', 'in2', 'bias']), ('taili', 17.0, ['in', 'in2', 'bias']),
+    ('tailc', -18.0, ['cor', 'cor2', 'bias']), ('tailc', 18.0, ['cor', 'cor2', 'bias']),
 ]
 
 PORTS = ['inp', 'inn', 'vtrp', 'vtrn', 'clk', 'cen', 'ibias', 'outp', 'outn']
