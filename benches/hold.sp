@@ -9,9 +9,22 @@ top-plate hold: leakage into a cdac top plate held near 0 V or near 1 V for one 
 * supplies
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-vvcm vcm_source 0 0.5
-rvcm vcm_source vcm 1k
-cvcm vcm 0 10p
+ibias vdd ibias {ibias}
+
+* trim dac at code 32: its vcm tap holds the top plates through their switches
+vtrim5 trim5s 0 {vdd}
+vtrim4 trim4s 0 0
+vtrim3 trim3s 0 0
+vtrim2 trim2s 0 0
+vtrim1 trim1s 0 0
+vtrim0 trim0s 0 0
+rtrim5 trim5s trim5 1k
+rtrim4 trim4s trim4 1k
+rtrim3 trim3s trim3 1k
+rtrim2 trim2s trim2 1k
+rtrim1 trim1s trim1 1k
+rtrim0 trim0s trim0 1k
+xtrim trim5 trim4 trim3 trim2 trim1 trim0 vtrp vtrn vcm vref vdd 0 trimdac
 
 * converting: s_in = 0, s_top = 0, bootswitch idle on a mid-scale input
 vpin pin_source 0 0.5
@@ -33,13 +46,15 @@ xboot vin bus s_in vdd 0 bootswitch
 xdac top bus vcm s_in s_top high_b lower_b high_b lower_b high_b lower_b high_b lower_b high_b lower_b high_b lower_b
 + high_b lower_b high_b lower_b lower_b vref vdd 0 cdac
 
-* comparator input pair as in the preamp, the other gate on the other plate, drains near the folding nodes:
-* the tail follows the higher gate, so a gate at 1 V sees about 0.4 V to its channel, not 0.75 V
+* the comparator on the plate, the other input on the other plate; held in reset (cen low), so its preamp is
+* biased as in a conversion and the leakage is read without kickback. Its tail follows the higher gate, so a gate
+* at 1 V sees about 0.4 V to its channel, not 0.75 V
 bother other 0 v=1-v(top)
-vfold fold 0 {vdd-0.25}
-itail tail 0 6u
-xinp fold top tail 0 sg13_lv_nmos w=16u l=0.5u ng=4
-xinn fold other tail 0 sg13_lv_nmos w=16u l=0.5u ng=4
+vclk clk 0 0
+vcen cen 0 0
+xcomp top other vtrp vtrn clk cen ibias outp outn vdd 0 comparator
+xloadp outp 0 cap_cmim w=2u l=2u
+xloadn outn 0 cap_cmim w=2u l=2u
 
 .save i(vtop) v(vref)
 

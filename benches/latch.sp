@@ -49,8 +49,17 @@ xplaten inn botn cap_cmim w=46u l=46u
 vbotp botp 0 pwl(0 0 {tfall-10n} 0 {tfall-8n} {vres/2} {tfall+215n} {vres/2} {tfall+217n} 0)
 vbotn botn 0 pwl(0 0 {tfall-10n} 0 {tfall-8n} {-vres/2} {tfall+215n} {-vres/2} {tfall+217n} 0)
 
-* clock from the logic, starting high; cen low for the first reset
-vclk clks 0 pulse({vdd} 0 {tfall} 1n 1n 207.33n 416.67n)
+* clock from the logic, starting high, 416.67 ns a period; cen low for the first reset. ngspice's pulse can lose
+* the breakpoint at an edge's end and step over the edge, so the clock is a repeating pwl whose period starts in
+* the high phase, with flat corners every 0.5 ns through the decision. Every corner sits on a 10 ps grid and every
+* run steps at most 50 ps: a run of full steps from one corner then lands 25 ps off that grid, never a rounding
+* error short of the next corner, where the step left to reach it is too small to converge and the run stops
+* (it did at 20 ps).
+vclk clks 0 pwl(0 {vdd} {tfall/2} {vdd} {tfall} {vdd} {tfall+0.5n} {vdd/2} {tfall+1n} 0
++ {tfall+1.5n} 0 {tfall+2n} 0 {tfall+2.5n} 0 {tfall+3n} 0 {tfall+3.5n} 0 {tfall+4n} 0 {tfall+4.5n} 0 {tfall+5n} 0
++ {tfall+5.5n} 0 {tfall+6n} 0 {tfall+6.5n} 0 {tfall+7n} 0 {tfall+7.5n} 0 {tfall+8n} 0 {tfall+8.5n} 0 {tfall+9n} 0
++ {tfall+9.5n} 0 {tfall+10n} 0 {tfall+10.5n} 0 {tfall+11n} 0 {tfall+11.5n} 0 {tfall+12n} 0 {tfall+12.5n} 0
++ {tfall+13n} 0 {tfall+208.33n} 0 {tfall+208.83n} {vdd/2} {tfall+209.33n} {vdd} {tfall/2+416.67n} {vdd}) r={tfall/2}
 rclk clks clk 100
 cclk clk 0 50f
 vcen cens 0 pwl(0 0 {tfall/2} 0 {tfall/2+1n} {vdd})
@@ -74,12 +83,12 @@ let vint_plus = 0
 let vint_minus = 0
 let vsd_min = 10
 
-* trip point and pre-gain from the integration at +-1 mV: the mid code leaves half a trim step on the
-* correction pair, so the difference of the two runs is taken
+* the window's trip point and the pre-gain from the integration at +-1 mV: the mid code leaves half a trim step
+* on the correction pair, so the difference of the two runs is taken
 foreach d 1e-3 -1e-3
   alterparam dv=$d
   reset
-  tran 20p 30n
+  tran 50p 30n
   let vdiff = v(xdut.ln) - v(xdut.lp)
   let vhalf = v(vdd)[0] / 2
   meas tran ton when v(xdut.xlatch.tailon)=vhalf rise=1
@@ -94,12 +103,12 @@ set curplot = const
 let pregain = (vint_plus - vint_minus) / 2e-3
 let trip = -1e-3 * (vint_plus + vint_minus) / (vint_plus - vint_minus)
 
-* the same at +-100 uV about it, so the curvature at 1 mV leaves the trip point well under the 3 uV step
+* the same at +-100 uV about it, so the curvature at 1 mV leaves the window's trip point within a microvolt
 foreach d 100e-6 -100e-6
   let dvx = const.trip + ($d)
   alterparam dv=$&dvx
   reset
-  tran 20p 30n
+  tran 50p 30n
   let vdiff = v(xdut.ln) - v(xdut.lp)
   let vhalf = v(vdd)[0] / 2
   meas tran ton when v(xdut.xlatch.tailon)=vhalf rise=1
@@ -112,15 +121,56 @@ foreach d 100e-6 -100e-6
 end
 set curplot = const
 let trip = trip - 100e-6 * (vint_plus + vint_minus) / (vint_plus - vint_minus)
-let trip_point_uv = trip * 1e6
-print pregain trip_point_uv
+let window_trip_uv = trip * 1e6
+print pregain window_trip_uv
+
+* the decision's own trip point, which a kick after the window closes moves away from the window's: bisection on
+* the sign of the latch nodes 19.5 ns after the falling edge, over 128 uV about the window's trip point in 11 steps
+* to 0.06 uV, far below the 3 uV input of the fit. The difference grows from the window on without changing its
+* sign, so its sign is the decision's whether or not it has latched yet when read (read_min_v says how far it
+* had); a bracket that never decides both ways gives no trip point and no tau.
+let low = const.trip - 64e-6
+let high = const.trip + 64e-6
+let seen_low = 0
+let seen_high = 0
+let read_min = 10
+repeat 11
+  set curplot = const
+  let dvx = (low + high) / 2
+  alterparam dv=$&dvx
+  reset
+  tran 50p 41n
+  let vdiff = v(xdut.ln) - v(xdut.lp)
+  let vhalf = v(vdd)[0] / 2
+  meas tran tclk when v(clk)=vhalf fall=1
+  let tread = tclk + 19.5n
+  meas tran vdiff_read find vdiff at=$&tread
+  let const.read_min = (const.read_min + abs(vdiff_read) - abs(const.read_min - abs(vdiff_read))) / 2
+  if vdiff_read gt 0
+    let const.high = const.dvx
+    let const.seen_high = 1
+  else
+    let const.low = const.dvx
+    let const.seen_low = 1
+  end
+end
+set curplot = const
+let bracketed = seen_low * seen_high
+let read_min_v = read_min
+print read_min_v
+let trip = (low + high) / 2
+if bracketed gt 0
+  let trip_point_uv = trip * 1e6
+  let kick_shift_uv = trip_point_uv - window_trip_uv
+  print trip_point_uv kick_shift_uv
+end
 
 * cascode headroom, the smaller side over the whole window, at 10 and 100 mV (1 mV below)
 foreach d 10e-3 100e-3
   let dvx = const.trip - ($d)
   alterparam dv=$&dvx
   reset
-  tran 20p 30n
+  tran 50p 30n
   let vhalf = v(vdd)[0] / 2
   meas tran toff when v(xdut.xlatch.tailon)=vhalf fall=1
   meas tran ton when v(xdut.xlatch.tailon)=vhalf rise=1
@@ -138,7 +188,7 @@ let dvx = const.trip - 1e-3
 alterparam dv=$&dvx
 alterparam tfloat=5e-9
 reset
-tran 20p 440n
+tran 50p 440n
 let vdiff = v(xdut.ln) - v(xdut.lp)
 let vhalf = v(vdd)[0] / 2
 meas tran tfall when v(clk)=vhalf fall=1
@@ -194,8 +244,9 @@ let kickback_uv = kick_max * 1e6
 let kickback_net_uv = (vplates_end - vplates_start) * 1e6
 print kickback_uv kickback_net_uv
 
-* decision time against input, threshold 0.1 V on the latch nodes; inputs small enough to regenerate from the
-* small-signal regime, so every step of ln(dv) should take the same time
+* decision time against input about the decision's trip point, threshold 0.1 V on the latch nodes; inputs small
+* enough to regenerate from the small-signal regime, so every step of ln(dv) should take the same time. tau only
+* where the three slopes agree within 10 %
 alterparam tfloat=1
 set curplot = const
 let fits = 0
@@ -209,7 +260,7 @@ foreach d 3e-6 10e-6 30e-6 100e-6
   let dvx = const.trip + ($d)
   alterparam dv=$&dvx
   reset
-  tran 20p 45n
+  tran 50p 45n
   let vdiff = v(xdut.ln) - v(xdut.lp)
   let vhalf = v(vdd)[0] / 2
   meas tran tclk when v(clk)=vhalf fall=1
@@ -226,11 +277,14 @@ foreach d 3e-6 10e-6 30e-6 100e-6
   let const.sxy = const.sxy + lx * decision_ns
 end
 set curplot = const
-let tau_ns = -(fits * sxy - sx * sy) / (fits * sxx - sx * sx)
-print tau_ns
+let tau_fit_ns = -(fits * sxy - sx * sy) / (fits * sxx - sx * sx)
 let slopes = -(ys[1,3] - ys[0,2]) / (xs[1,3] - xs[0,2])
-let tau_slope_dev_pct = 100 * vecmax(abs(slopes - tau_ns)) / tau_ns
+let tau_slope_dev_pct = 100 * vecmax(abs(slopes - tau_fit_ns)) / tau_fit_ns
 print tau_slope_dev_pct
+if (bracketed gt 0) and (tau_slope_dev_pct le 10) and (tau_fit_ns gt 0)
+  let tau_ns = tau_fit_ns
+  print tau_ns
+end
 
 * recovery: the plates, set 1/4 lsb above the trip point, float from 5 ns; the bottom plates put -0.5 V on
 * them for the first decision and take it off after it, so the second decision sees the 1/4 lsb and whatever

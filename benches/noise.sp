@@ -74,14 +74,21 @@ hsensepq senseq_p 0 vholdpq 1
 hsensenq senseq_n 0 vholdnq 1
 
 * comparator for the transient figures, on plates and switches of its own and the same trim dac; the clock
-* starts high and cen low, so it begins in reset
+* starts high and cen low, so it begins in reset. The clock is the latch bench's repeating pwl, with flat
+* corners every 0.5 ns through the decision, as ngspice's pulse can lose the breakpoint at an edge's end; these
+* runs end before the rising edge, the first corner that a long run of 20 ps steps could land a rounding error
+* short of.
 vtp vcmpt vcm {dv/2}
 vtn vcmnt vcm {-dv/2}
 xswitchpt inpt vcmpt s_top vddx vss cdac_topswitch
 xswitchnt innt vcmnt s_top vddx vss cdac_topswitch
 xplatept inpt vss cap_cmim w=46u l=46u
 xplatent innt vss cap_cmim w=46u l=46u
-vclk clks 0 pulse({vdd} 0 {tfall} 1n 1n 207.33n 416.67n)
+vclk clks 0 pwl(0 {vdd} {tfall/2} {vdd} {tfall} {vdd} {tfall+0.5n} {vdd/2} {tfall+1n} 0
++ {tfall+1.5n} 0 {tfall+2n} 0 {tfall+2.5n} 0 {tfall+3n} 0 {tfall+3.5n} 0 {tfall+4n} 0 {tfall+4.5n} 0 {tfall+5n} 0
++ {tfall+5.5n} 0 {tfall+6n} 0 {tfall+6.5n} 0 {tfall+7n} 0 {tfall+7.5n} 0 {tfall+8n} 0 {tfall+8.5n} 0 {tfall+9n} 0
++ {tfall+9.5n} 0 {tfall+10n} 0 {tfall+10.5n} 0 {tfall+11n} 0 {tfall+11.5n} 0 {tfall+12n} 0 {tfall+12.5n} 0
++ {tfall+13n} 0 {tfall+208.33n} 0 {tfall+208.83n} {vdd/2} {tfall+209.33n} {vdd} {tfall/2+416.67n} {vdd}) r={tfall/2}
 rclk clks clk 100
 cclk clk 0 50f
 vcen cens 0 pwl(0 0 {tfall/2} 0 {tfall/2+1n} {vdd})

@@ -5,7 +5,8 @@ import numpy as np
 
 from sar10 import rampfit, trim
 from sar10.spice import SimulationError, environment
-from sar10.testbench import PERIOD, ClockedTester, clock_lines, open_session, trim_lines
+from sar10.testbench import (PERIOD, ClockedTester, clock_lines, integration_rise, latch_nets, open_session,
+                             save_line, trim_lines)
 
 VVP = Path("build/rtl/sar_logic_cosim.vvp")
 CONVERSIONS = 16
@@ -23,9 +24,7 @@ STOP_AFTER_RAMP = 10
 # no decision here is resolved to microvolts: at 1e-3 the top plates move by at most 9 uV and the run takes
 # half the time
 RELTOL = 1e-3
-# latch nodes, read twice in the integration window to choose between the last two trim codes
-LATCH_P, LATCH_N = "xadc.xcomparator.lp", "xadc.xcomparator.ln"
-INTEGRATION_PROBES = (1.0e-9, 2.5e-9)
+COMPARATOR = "xadc.xcomparator"
 
 LOGIC_IN = ["clk", "rst_n", "tm", "cmp"]
 CONTROL = [f"ctlb{bit}" for bit in range(33, -1, -1)]
@@ -50,7 +49,7 @@ def ramp_input(time: np.ndarray, start: float) -> np.ndarray:
     return -FULL_SCALE + 2 * FULL_SCALE * share
 
 
-def body(vdd: float) -> list[str]:
+def body(vdd: float, nets: dict[str, str]) -> list[str]:
     # the ramp starts at v(ramp_start) in seconds, set once test mode is left
     share = f"min(max((time-v(ramp_start))/{RAMP_CYCLES * PERIOD:.6e},0),1)"
     level = f"({-FULL_SCALE}+{2 * FULL_SCALE}*{share})"
@@ -88,8 +87,8 @@ def body(vdd: float) -> list[str]:
         "xadc vinp vinn vref ibias clk s_in s_top cen " + " ".join(CONTROL)
         + " trim5 trim4 trim3 trim2 trim1 trim0 cmp vdd vss sar10_analog",
 
-        ".save v(cmp) v(s_top) v(valid) " + " ".join(f"v({name})" for name in DOUT) + " i(vdd) i(vref)"
-        + f" v({LATCH_P}) v({LATCH_N})",
+        ".save v(cmp) v(s_top) v(valid) " + " ".join(f"v({name})" for name in DOUT) + " i(vdd) i(vref)",
+        save_line(nets),
         f".option reltol={RELTOL:g}",
         ".tran 20n 1m uic",
     ]
@@ -116,7 +115,8 @@ def main() -> int:
     link.symlink_to(VVP.resolve())
 
     analog = Path("blocks/sar10_analog.spice").resolve()
-    session, env = open_session("ramp", [f".include {analog}"] + body(vdd))
+    nets = latch_nets(Path(env["SIGNOFF_NETLIST"]).read_text(), COMPARATOR)
+    session, env = open_session("ramp", [f".include {analog}"] + body(vdd, nets))
     try:
         tester = Tester(session, vdd, "cmp")
         tester.code = START_CODE
@@ -127,17 +127,11 @@ def main() -> int:
         tester.advance(TRIM_START - RESET_CYCLES)
 
         def residual(code: int) -> float:
-            # the rise of the latch nodes' difference during integration is the residual offset times one gain for
-            # both candidates, so the nearer code shows the smaller one; taking a rise leaves out what the reset
-            # switch leaves on the nodes when it opens
+            # what the latch nodes' difference gains in the integration window is the residual offset times one
+            # gain for both candidates, so the nearer code shows the smaller one
             tester.settle()
             tester.advance(1)
-            falling = (tester.cycle - 0.5) * PERIOD
-            difference = [
-                session.value_at(f"v({LATCH_N})", falling + probe) - session.value_at(f"v({LATCH_P})", falling + probe)
-                for probe in INTEGRATION_PROBES
-            ]
-            return difference[1] - difference[0]
+            return integration_rise(session, nets, (tester.cycle - 0.5) * PERIOD, vdd)
 
         result = trim.search(tester, count=trim.SIMULATION_COUNT, trip_point=residual)
         tester.settle()

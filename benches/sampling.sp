@@ -7,9 +7,22 @@ sampling network: bootswitch and one cdac side tracking a full-scale 19 kHz sine
 * supplies
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-vvcm vcm_source 0 0.5
-rvcm vcm_source vcm 1k
-cvcm vcm 0 10p
+ibias vdd ibias {ibias}
+
+* trim dac at code 32: its vcm tap holds the top plates through their switches
+vtrim5 trim5s 0 {vdd}
+vtrim4 trim4s 0 0
+vtrim3 trim3s 0 0
+vtrim2 trim2s 0 0
+vtrim1 trim1s 0 0
+vtrim0 trim0s 0 0
+rtrim5 trim5s trim5 1k
+rtrim4 trim4s trim4 1k
+rtrim3 trim3s trim3 1k
+rtrim2 trim2s trim2 1k
+rtrim1 trim1s trim1 1k
+rtrim0 trim0s trim0 1k
+xtrim trim5 trim4 trim3 trim2 trim1 trim0 vtrp vtrn vcm vref vdd 0 trimdac
 
 * input, 0 to 1 V through 1 kohm
 * the sine crosses mid-rail rising at tone and ttwo; the ramp after ttwo sets a known current for ron
@@ -33,9 +46,15 @@ xboot vin bus s_in vdd 0 bootswitch
 xdac top bus vcm s_in s_top high_b b8l_b high_b low_b high_b low_b high_b low_b high_b low_b high_b low_b
 + high_b low_b high_b low_b low_b vref vdd 0 cdac
 
-* comparator input pair gate, w*l = 8 um2, source near 0.25 V
-vtail tail 0 0.25
-xload tail top tail 0 sg13_lv_nmos w=8u l=1u
+* the comparator on this plate; the other input on its own top-plate switch and the array's 3.2 pF, as the
+* other side; cen low, as in the sampling cycles
+xswitchn other vcm s_top vdd 0 cdac_topswitch
+xplaten other 0 cap_cmim w=46u l=46u
+vclk clk 0 0
+vcen cen 0 0
+xcomp top other vtrp vtrn clk cen ibias outp outn vdd 0 comparator
+xloadp outp 0 cap_cmim w=2u l=2u
+xloadn outn 0 cap_cmim w=2u l=2u
 
 .save v(vin) v(bus) v(top) v(vref) v(xdac.plate8u) v(xdac.pass) v(xdac.enable) i(vsine)
 

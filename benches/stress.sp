@@ -9,9 +9,22 @@ bootstrap stress: terminal voltages of every bootswitch device from power-up thr
 * supplies ramp up over 1 us from zero
 vdd vdd 0 pwl(0 0 1u {vdd})
 vref vref 0 pwl(0 0 1u {vref})
-vvcm vcm_source 0 pwl(0 0 1u 0.5)
-rvcm vcm_source vcm 1k
-cvcm vcm 0 10p
+ibias vdd ibias {ibias}
+
+* trim dac at code 32: its vcm tap holds the top plates through their switches
+vtrim5 trim5s 0 pwl(0 0 1u {vdd})
+vtrim4 trim4s 0 0
+vtrim3 trim3s 0 0
+vtrim2 trim2s 0 0
+vtrim1 trim1s 0 0
+vtrim0 trim0s 0 0
+rtrim5 trim5s trim5 1k
+rtrim4 trim4s trim4 1k
+rtrim3 trim3s trim3 1k
+rtrim2 trim2s trim2 1k
+rtrim1 trim1s trim1 1k
+rtrim0 trim0s trim0 1k
+xtrim trim5 trim4 trim3 trim2 trim1 trim0 vtrp vtrn vcm vref vdd 0 trimdac
 
 * input through 1 kohm: full scale for the first conversion, steps to 0 and back to 1 V after each sampling
 * instant, then a 19 kHz full-scale sine through its steepest part for four conversions
@@ -55,9 +68,22 @@ xboot vin bus s_in vdd 0 bootswitch
 xdac top bus vcm s_in s_top upper_b lower_b upper_b lower_b upper_b lower_b upper_b lower_b upper_b lower_b
 + upper_b lower_b upper_b lower_b upper_b lower_b lower_b vref vdd 0 cdac
 
-* comparator input pair gate, w*l = 8 um2, source near 0.25 V
-vtail tail 0 pwl(0 0 1u 0.25)
-xload tail top tail 0 sg13_lv_nmos w=8u l=1u
+* the other side mirrored: its input and split halves are the complements (its lsb stays low), so the two
+* plates' charge cancels on vcm as in the macro
+bpinn pinn_source 0 v=1-v(pin_source)
+rsourcen pinn_source vinn 1k
+bloweren lowern_b 0 v=v(vdd)-v(upper_b)
+bupperen uppern_b 0 v=v(vdd)-v(lower_b)
+xbootn vinn busn s_in vdd 0 bootswitch
+xdacn other busn vcm s_in s_top uppern_b lowern_b uppern_b lowern_b uppern_b lowern_b uppern_b lowern_b uppern_b
++ lowern_b uppern_b lowern_b uppern_b lowern_b uppern_b lowern_b vdd vref vdd 0 cdac
+
+* the comparator on the two plates, cen low as in the sampling cycles
+vclk clk 0 0
+vcen cen 0 0
+xcomp top other vtrp vtrn clk cen ibias outp outn vdd 0 comparator
+xloadp outp 0 cap_cmim w=2u l=2u
+xloadn outn 0 cap_cmim w=2u l=2u
 
 .save v(vdd) v(vin) v(bus) v(s_in) v(xboot.gate) v(xboot.upper) v(xboot.lower) v(xboot.pull) v(xboot.guard)
 + v(xboot.slew) v(xboot.discharge) v(xboot.phase) v(xboot.phase_b) v(top) v(vcm)

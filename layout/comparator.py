@@ -700,11 +700,12 @@ def draw(bands, verticals, ports):
 
 
 VERTICALS = [
-    # latch core to its gates and the restoring latch
-    # each in a mirrored pair, so that its coupling reaches lp and ln alike
-    ('tail', -3.0, ['core', 'gate_n']), ('tail', 3.0, ['core', 'gate_n']),
+    # latch core to its gates and the restoring latch. The reset gate in a mirrored pair, so that its coupling
+    # reaches lp and ln alike; the tail and the window one vertical each, which reach lp and ln within 3 %: a
+    # mirrored pair of each added wire that lengthened the integration and made it grow faster than linear
+    ('tail', -3.0, ['core', 'gate_n']),
     ('reset', -5.5, ['core', 'gate']), ('reset', 5.5, ['core', 'gate']),
-    ('window', -1.49, ['core', 'gate']), ('window', 1.49, ['core', 'gate']),
+    ('window', 1.49, ['core', 'gate']),
     ('rs', -4.3, ['casc', 'rl']), ('ra', -3.37, ['casc', 'rl']), ('rb', 3.37, ['casc', 'rl']),
     # the help tail crosses the latch channel on both sides, so its rise kicks lp and ln alike, and more than 8 um
     # (magic's side halo) from the latch nodes' crossover, whose metal3 leg is one node's alone

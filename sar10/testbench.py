@@ -1,8 +1,9 @@
+import re
 from pathlib import Path
 from typing import Callable, TypeVar
 
 from sar10 import trim, tripsearch
-from sar10.spice import Session, SimulationError, environment, write_spiceinit
+from sar10.spice import Session, SimulationError, environment, parse_value, write_spiceinit
 
 T = TypeVar("T")
 
@@ -12,13 +13,43 @@ EDGE = 1e-9
 READ_AHEAD = 5e-9
 
 
+# flat corners in the clock, each a breakpoint that ngspice steps onto and restarts from with a short step: every
+# 0.5 ns for 12 ns after each falling edge, through the latch's decision
+BREAK_SPACING = 0.5e-9
+DECISION_BREAKS = (0.0, 12e-9)
+# and over the restoring latch's reset after each rising edge, or None: corners 14-48 ns after each rising edge
+# gave the same four fast trim samples at 1.45 times the CPU, so none are set
+RESET_BREAKS = None
+
+
 def clock_lines(node: str = "clk") -> list[str]:
-    """2.4 MHz clock, high (comparator reset) in the first half of each cycle, through 100 ohm and a wire."""
+    """2.4 MHz clock, high (comparator reset) in the first half of each cycle, through 100 ohm and a wire.
+
+    A PULSE source here can lose the breakpoint at an edge's end, so that one step crosses the whole edge; this
+    repeating PWL has the same edges, and its period starts in the high phase, with no edge on its boundary."""
+    start = PERIOD / 4
+    falling = PERIOD / 2
+    points = [(0.0, "{vdd}"), (start, "{vdd}"), (falling, "{vdd}"), (falling + EDGE, "0")]
+    points += [(falling + EDGE + delay, "0") for delay in breaks(*DECISION_BREAKS)]
+    points += [(PERIOD, "0"), (PERIOD + EDGE, "{vdd}")]
+    if RESET_BREAKS is not None:
+        points += [(PERIOD + EDGE + delay, "{vdd}") for delay in breaks(*RESET_BREAKS)]
+    points.append((start + PERIOD, "{vdd}"))
+    pairs = [f"{time:.12e} {level}" for time, level in points]
+    rows = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
     return [
-        f"vclock {node}_source 0 pulse({{vdd}} 0 {PERIOD / 2:.6e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+        f"vclock {node}_source 0 pwl(",
+        *[f"+ {row}" for row in rows],
+        f"+ ) r={start:.12e}",
         f"rclock {node}_source {node} 100",
         f"cclock {node} 0 50f",
     ]
+
+
+def breaks(first: float, last: float) -> list[float]:
+    """Delays from first to last, BREAK_SPACING apart, the zero delay left out (it is the edge's own corner)."""
+    count = round((last - first) / BREAK_SPACING)
+    return [first + index * BREAK_SPACING for index in range(count + 1) if first + index * BREAK_SPACING > 0]
 
 
 def trim_lines(code: int = 32) -> list[str]:
@@ -133,6 +164,60 @@ def comparator_body(trtol: float | None = None) -> list[str]:
         *([f".option trtol={trtol:g}"] if trtol is not None else []),
         ".tran 20n 1m",
     ]
+
+
+# the comparator's own events that bound its integration window: its reset switch's gate falls past the switch's
+# clock feedthrough, and its window node falls through half the supply as the tail turns on
+RELEASE_LEVEL = 0.05
+CLOSE_LEVEL = 0.5
+# both lie within this time after the clock's falling edge at every corner
+WINDOW_SEARCH = 20e-9
+
+
+def latch_nets(netlist: str, comparator: str) -> dict[str, str]:
+    """Names of the latch nodes and the window's bounding nets of the comparator instance at path comparator: in
+    the extraction the latch's nets are flat in the comparator (xlatch_reset), in the schematic under its latch
+    instance (xlatch.reset)."""
+    body = re.search(r"^\.subckt\s+comparator\b(.*?)^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise SimulationError("no comparator subcircuit in the netlist")
+    if re.search(r"\sxlatch_reset\s", body.group(1), re.IGNORECASE):
+        inner = f"{comparator}.xlatch_"
+    elif re.search(r"^xlatch\s", body.group(1), re.IGNORECASE | re.MULTILINE):
+        inner = f"{comparator}.xlatch."
+    else:
+        raise SimulationError("the comparator has neither a latch instance nor the extraction's latch nets")
+    return {
+        "lp": f"{comparator}.lp",
+        "ln": f"{comparator}.ln",
+        "reset": f"{inner}reset",
+        "window": f"{inner}window",
+    }
+
+
+def save_line(nets: dict[str, str]) -> str:
+    return ".save " + " ".join(f"v({name})" for name in nets.values())
+
+
+def crossing(session: Session, net: str, level: float, start: float, stop: float) -> float:
+    """First time between start and stop that v(net) falls through level; no crossing is an error."""
+    session.count += 1
+    name = f"crossing{session.count}"
+    lines = session.command(f"meas tran {name} when v({net})={level:.6g} fall=1 from={start:.9e} to={stop:.9e}")
+    return parse_value(lines, name)
+
+
+def integration_rise(session: Session, nets: dict[str, str], falling: float, vdd: float) -> float:
+    """What ln - lp gains over the comparator's integration window in the cycle whose clock fell at falling: from
+    the release of its reset to the close of its window, so neither the reset nor the regeneration is in it. It is
+    the residual offset times one gain for neighbouring trim codes."""
+    released = crossing(session, nets["reset"], RELEASE_LEVEL * vdd, falling, falling + WINDOW_SEARCH)
+    closed = crossing(session, nets["window"], CLOSE_LEVEL * vdd, released, falling + WINDOW_SEARCH)
+
+    def difference(instant: float) -> float:
+        return session.value_at(f"v({nets['ln']})", instant) - session.value_at(f"v({nets['lp']})", instant)
+
+    return difference(closed) - difference(released)
 
 
 # ngspice's truncation-error factor for each attempt: the configuration's (default 7), then tighter ones

@@ -1,9 +1,11 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from sar10 import trim
+from sar10 import testbench, trim
+from sar10.spice import SimulationError
 
 STEP = 0.889e-3
 
@@ -245,3 +247,106 @@ def test_a_noisy_die_far_beyond_the_reach_is_reported_by_the_count():
 def test_a_garbled_trip_point_fails(bad):
     with pytest.raises(ValueError):
         trim.search(SyntheticPart(3e-3), count=1, trip_point=lambda code: bad)
+
+
+class WaveformSession:
+    """Stands in for an ngspice session over stored waveforms: answers the crossing and value measurements that the
+    integration probe asks for."""
+
+    def __init__(self, time, waves):
+        self.time_points = time
+        self.waves = waves
+        self.count = 0
+        self.time = time[-1]
+
+    def command(self, text):
+        match = re.match(r"meas tran (\w+) when v\((\S+)\)=(\S+) fall=1 from=(\S+) to=(\S+)$", text)
+        name, net, level, start, stop = match.groups()
+        level, start, stop = float(level), float(start), float(stop)
+        wave = self.waves[net]
+        for index in range(len(self.time_points) - 1):
+            t0, t1 = self.time_points[index], self.time_points[index + 1]
+            if t0 >= start and t1 <= stop and wave[index] > level >= wave[index + 1]:
+                instant = t0 + (wave[index] - level) / (wave[index] - wave[index + 1]) * (t1 - t0)
+                return [f"{name}  =  {instant:.9e}"]
+        return [f"Error: measure  {name}  when(WHEN) : out of interval"]
+
+    def value_at(self, expression, time):
+        return float(np.interp(time, self.time_points, self.waves[expression[2:-1]]))
+
+
+NETS = {"lp": "x.lp", "ln": "x.ln", "reset": "x.xlatch_reset", "window": "x.xlatch_window"}
+VDD = 1.2
+FALLING = 100e-9
+
+
+def latch_waves(residual_rate, kick=0.4e-3, reset_falls=True):
+    """Reset falls 1.5-1.9 ns after the clock edge and kicks ln - lp by -kick as it falls; the difference then grows
+    at residual_rate (V/s) until the window closes at 5 ns, and regenerates after."""
+    time = FALLING + np.linspace(0, 10e-9, 10001)
+    after = time - FALLING
+    fall = np.clip((after - 1.5e-9) / 0.4e-9, 0, 1) if reset_falls else np.zeros_like(after)
+    reset = VDD * (1 - fall)
+    window = VDD * (1 - np.clip((after - 4.5e-9) / 1e-9, 0, 1))
+    released = 1.5e-9 + 0.4e-9 * (1 - testbench.RELEASE_LEVEL)
+    integrated = residual_rate * np.clip(after - released, 0, 5e-9 - released)
+    regenerated = 1e-3 * (np.exp(np.clip(after - 5e-9, 0, None) / 0.3e-9) - 1)
+    difference = -kick * np.clip(fall / (1 - testbench.RELEASE_LEVEL), 0, 1) + integrated + regenerated
+    return time, {"x.lp": 0.3 - difference / 2, "x.ln": 0.3 + difference / 2, "x.xlatch_reset": reset,
+                  "x.xlatch_window": window}
+
+
+@pytest.mark.parametrize("rate", [1e6, -1e6, 0.25e6])
+def test_integration_rise_is_the_residual_ramp_over_the_window(rate):
+    # released at 1.88 ns, closed at 5.0 ns: 3.12 ns of the ramp, none of the kick or the regeneration
+    session = WaveformSession(*latch_waves(rate))
+    rise = testbench.integration_rise(session, NETS, FALLING, VDD)
+    assert rise == pytest.approx(rate * 3.12e-9, rel=2e-3, abs=2e-7)
+
+
+def test_integration_rise_leaves_out_the_reset_kick():
+    rises = [testbench.integration_rise(WaveformSession(*latch_waves(0.5e6, kick=kick)), NETS, FALLING, VDD)
+             for kick in (0.0, 0.4e-3, -0.4e-3)]
+    assert max(rises) - min(rises) < 1e-6
+
+
+def test_integration_rise_keeps_the_nearer_code():
+    # codes leaving -0.30 and +0.60 mV, and -0.60 and +0.30 mV, at one gain and one kick
+    for residuals, kept in (((-0.30e-3, 0.60e-3), 0), ((-0.60e-3, 0.30e-3), 1)):
+        rises = [testbench.integration_rise(WaveformSession(*latch_waves(r * 1e9)), NETS, FALLING, VDD)
+                 for r in residuals]
+        assert min(range(2), key=lambda index: abs(rises[index])) == kept
+
+
+def test_integration_rise_without_a_reset_release_fails():
+    session = WaveformSession(*latch_waves(1e6, reset_falls=False))
+    with pytest.raises(SimulationError):
+        testbench.integration_rise(session, NETS, FALLING, VDD)
+
+
+EXTRACTED = """.subckt comparator inp inn vtrp vtrn clk cen ibias outp outn vdd vss
+X17 lp xlatch_reset ln vss sg13_lv_nmos w=0.5u l=0.13u
+X25 vdd xlatch_eval xlatch_window vdd sg13_lv_pmos w=0.3u l=0.13u
+.ends
+"""
+SCHEMATIC = """.subckt latch lp ln clk cen outp outn vdd vss
+xreset lp reset ln vss sg13_lv_nmos w=1u l=0.13u
+.ends latch
+.subckt comparator inp inn vtrp vtrn clk cen ibias outp outn vdd vss
+xpreamp inp inn vtrp vtrn lp ln ibias vdd vss preamp
+xlatch lp ln clk cen outp outn vdd vss latch
+.ends comparator
+"""
+
+
+def test_latch_nets_follow_the_netlist():
+    assert testbench.latch_nets(EXTRACTED, "xadc.xcomparator")["reset"] == "xadc.xcomparator.xlatch_reset"
+    assert testbench.latch_nets(SCHEMATIC, "xcomp")["window"] == "xcomp.xlatch.window"
+    assert testbench.latch_nets(SCHEMATIC, "xcomp")["lp"] == "xcomp.lp"
+
+
+@pytest.mark.parametrize("netlist", ["", ".subckt trimdac a b\n.ends\n",
+                                     ".subckt comparator a b\nxpreamp a b preamp\n.ends\n"])
+def test_latch_nets_of_a_garbled_netlist_fail(netlist):
+    with pytest.raises(SimulationError):
+        testbench.latch_nets(netlist, "xcomp")

@@ -182,6 +182,32 @@ pair, so the trip point sits at about -450 uV, and a trip point taken from +-1 m
 matters against a 3 uV input (0.523 ns with a 4 % slope spread). Fix: the latch bench refines the trip point at
 +-100 uV and sets every input relative to it.
 
+**tau's fit sat on the wrong trip point.** The latch bench set its four inputs (3-100 uV) about the trip point that
+the integration gives when the window closes, but a kick after the window closes moves the decision's own trip
+point by a few microvolts (5.8 uV at slow on the extraction, this drawing), comparable with the 3 uV input, so the
+decision times did not fall on one line (slopes 43-48 % apart) and the fitted tau read about 40 % low (0.366 ns
+at slow against 0.64 ns). Fix: the bench finds the decision's trip point by bisection on the sign of the latch
+nodes 19.5 ns after the falling edge (11 steps over +-64 uV) and sets the inputs about it; it prints no tau
+when the bisection does not see both signs or the slopes differ by more than 10 %. On the extraction the slopes
+now lie within 2-3 % (latch bench at tt, slow and fast, `signoff sim signoff/comparator.toml latch`).
+
+**The ramp's trim kept the farther code.** Its choice between the last two codes took the rise of the latch
+nodes' difference 1.0 to 2.5 ns after the clock fell, which starts while the comparator is still in reset, and
+carried an input-independent 0.30-0.44 mV (Review of the drawn comparator, D3). Fix: the rise is taken from the
+comparator's own reset release (its reset gate through 5 % of the supply) to its window close (the window node
+through half the supply), found on saved nets in each cycle. The trimchoice bench puts a die 0.30 mV below code
+31's trip point and one 0.60 mV below; both keep the nearer code at slow and fast, and the rise's input-referred
+bias is 0.012-0.015 mV.
+
+**The PULSE clock let ngspice step over an edge.** Seen in this design pass: the whole-circuit ramp at tt on the
+present circuit, with the PULSE clock and everything else as in the product, stopped with 'timestep too small' at
+76.875 us, a falling clock edge (cycle 184.5). Cause: ngspice's pulse source can lose the breakpoint at an edge's
+end, so one step crosses the whole edge, and a Newton iterate diverges as the latch switches (Review of the drawn
+comparator, D7). Fix: every clocked bench uses a repeating PWL whose period starts in the high phase, with a
+corner every 0.5 ns for 12 ns after each falling edge. The same ramp with that clock ran through (trim code 31,
+ramp error 0.45 LSB). Breakpoints over the restoring latch's reset as well (14-48 ns after each rising edge) gave
+the same four fast trim samples at 1.45 times the CPU (340 s against 235 s), so they are not used.
+
 ## Layout
 
 **The first drawing turned latch-node asymmetry into offset.** Rows of devices with every net that spans rows on one
@@ -237,11 +263,37 @@ extraction at slow then keeps 0.140 V (latch bench deck on the extracted netlist
 **tau's fit on the extraction is uneven.** The decision-time slopes over 3-100 uV differ by 25-46 % on the
 extraction against 1-2 % on the schematic. Cause: couplings of 0.01-0.05 fF from the help pair's tail and the reset
 switch reach lp and ln unequally and kick the latch as the window closes. The help tail now crosses the latch
-channel on both sides; the rest is open, and the fitted tau is probably somewhat low.
+channel on both sides. The unevenness itself came from the fit's trip point, now found by bisection on the
+decision (Comparator, tau's fit sat on the wrong trip point); the slopes lie within 2-3 % on the extraction.
 
 **A layout script error left a stale cell.** `klayout -zz` exits 0 when a script stops with SystemExit, so an old
 GDS passed for a new one. Fix: the script raises an error, and `make layout` deletes the cell first and checks
 that a new one exists.
+
+**Each quad band ran its tracks in one order.** The input and correction quads were true cross-quads, but every
+quad band ran its tracks in the same order on both halves and the bias verticals sat on one side: sp/sn 34.25 /
+37.22 fF, inp/inn 6.01 / 8.80 fF and vtrp/vtrn 6.83 / 10.48 fF, the summing nodes reaching vtrp and vtrn with
+2.20 / 3.61 fF (extracted). Fix: every quad band swaps its tracks at the axis, as the latch band does, with the
+bands below listing their pairs the other way round, and the bias and tail verticals come in mirrored pairs:
+40.72 / 40.41, 10.16 / 10.32 and 10.66 / 10.76 fF, 4.43 / 4.47 fF into vtrp and vtrn (latch bench's post on the
+extraction at slow). The ports are labelled once, and Magic no longer warns of shorted ports.
+
+**The help tail reached ln 19 % more than lp.** With the help tail's verticals at +-3.7 um, 0.259 / 0.312 fF to
+lp / ln. Cause: the latch nodes' crossover has a metal3 leg that is one node's alone, and the vertical on that
+side lay within Magic's 8 um side halo of it. Fix: the verticals at +-9 um; 0.322 / 0.323 fF.
+
+**Mirrored tail and window verticals broke the noise deck's pre-gain check.** With the tail and window nets also
+given mirrored verticals, the noise deck's measured pre-gain exceeded gm t_int / C_L by 15.4 % at slow and 19.3 %
+at fast, beyond its 15 % bound, so it gave no noise figure; the integration lengthened from 3.72 to 3.88 ns at
+slow. The second verticals added 0.95 fF to the window node and 0.64 fF to the tail node; with either one alone
+taken out the check still read +16 % at fast, with both out +13.1 %. Fix: one vertical each, as before; they reach
+lp and ln within 0.2 % (tail, 0.367 / 0.366 fF) and 2.5 % (window, 0.058 / 0.056 fF), and the check reads
++10.9 % at slow and +13.6 % at fast (noise deck, design runs). The reset gate keeps its mirrored pair.
+
+**The extraction counts a neutralisation device's diffusion twice.** Each summing node's neutralisation device
+has its source and drain on the same net, and Magic's netlist gives that net's whole diffusion to the device's
+drain and again to its source, about 15 fF a node. It is the same on both sides, in the netlist only; the drawing
+is unchanged.
 
 ## Run time
 
