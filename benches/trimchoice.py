@@ -47,6 +47,7 @@ def main() -> int:
     step = trips[LOWER] - trips[LOWER + 1]
     print(f"# trip points: code {LOWER} {trips[LOWER] * 1e3:+.4f} mV, "
           f"code {LOWER + 1} {trips[LOWER + 1] * 1e3:+.4f} mV")
+    kept = 0
     for number, (residual, result) in enumerate(zip(DIES, results), start=1):
         if sorted(result.trip_points) != [LOWER, LOWER + 1]:
             raise SimulationError(f"die {number}: the search ended on codes {sorted(result.trip_points)}")
@@ -61,6 +62,8 @@ def main() -> int:
         print(f"# die {number}: gain {gain:.3f}, input-referred bias of the rise {bias * 1e3:+.4f} mV")
         print(f"die{number}_code = {result.code}")
         print(f"nearer_code_kept_die{number} = {int(result.code == nearer)}")
+        kept += int(result.code == nearer)
+    print(f"nearer_codes_kept = {kept}")
     return 0
 
 

@@ -229,7 +229,100 @@ reviewer who had no part in them, with short runs where a doubt needed one.
      - The whole-circuit trim called the search with one decision a trial and no trip point, so the tie kept the
        lower code and left 0 to +1 step of residual.
      - Degrades margin, misstates the ramp's offset
-     - The ramp bench chooses between the last two codes by the rise of the latch nodes' difference from 1.0 to
-       2.5 ns after the clock falls,
-       which is the residual times one pre-gain.
+     - The ramp bench chooses between the last two codes by the rise of the latch nodes' difference over the
+       comparator's own integration window, from its reset release to its window close, which is the residual
+       times one pre-gain. (The first fix took the rise from 1.0 to 2.5 ns after the clock fell, which starts
+       inside reset; see D3.)
      - ``ramp`` (``trim_code``, ``offset_err_lsb``).
+
+Review of the drawn comparator
+------------------------------
+
+The landed macro was rerun whole on a clean clone, the drawn comparator was rendered and its extraction read net
+by net, and the latch and ramp probes were rerun at slow. Each finding below is covered by the benches named; the
+figures are from the CI run named in the README unless a row names a design run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - latch_tau on the extraction printed 0.309 / 0.366 / 0.270 ns (tt / slow / fast), below the schematic's
+       although each latch node carries 8 fF more: the fit's inputs were set about the trip point read when the
+       window closes, and a kick after the window moves the decision's own trip point by a few microvolts, so the
+       decision times did not fall on a line (slopes 43-48 % apart).
+     - The printed figure of a binding row read 40-45 % low
+     - The latch bench finds the decision's own trip point by bisection on the sign of the latch nodes (11 steps
+       over +-64 uV) and sets the 3-100 uV inputs about it; it prints no tau when the bisection does not see both
+       signs or the slopes differ by more than 10 %. Extracted tau is now 0.510 / 0.640 / 0.483 (tt / slow / fast) ns with slopes within
+       2.1-3.0 %, at or above the schematic's 0.405 / 0.495 / 0.380 (schematic run) ns at every corner. The noise deck's growth figure (1 to 10 mV
+       of the difference) reads 0.695 / 0.757 / 0.644 ns, 18-36 % above; its growth from 10 to 100 mV gave 0.525 / 0.660 /
+       0.499 ns, within 3 % of the fitted tau (design runs of the noise deck with that measure added), so the
+       growth is slower in the first nanoseconds after the window closes, where the deck's 1-10 mV span lies, and
+       the two figures are not the same quantity.
+     - ``latch`` in signoff/comparator.toml and signoff/adc.toml at every corner, with ``--schematic``, and at the
+       crossings (``trip_point_uv``, ``kick_shift_uv``, ``tau_slope_dev_pct``).
+   * - D2
+     - The layout fault help_tail_one_side was caught only because its run gave no value, and its mirror image
+       passed every row.
+     - No working layout fault
+     - Replaced by latch_risers_by_straps: the latch nodes' track runs out past the rows into a dead-end metal3
+       line beside each supply strap (about 35 fF more a node, equal on both; LVS still matches). The slope is
+       about 0.015 ns a fF at slow (design runs of the patched layout).
+     - The faults check of signoff/comparator.toml: latch_tau 1.178 ns at slow, beyond its 1 ns.
+   * - D3
+     - The ramp's choice between the last two trim codes probed the latch-node rise 1.0-2.5 ns after the clock
+       edge, which starts inside reset, and carried an input-independent 0.30-0.44 mV, so some dies kept the
+       farther code.
+     - The ramp was not trimmed as the procedure trims
+     - The rise is taken from the comparator's own reset release to its window close, found on saved nets each
+       cycle (sar10/testbench.py, integration_rise).
+     - ``trimchoice`` at slow and fast, row trim_choice (dies 0.30 mV and 0.60 mV below code 31's trip point
+       keep codes 31 and 32, the nearer ones; bias of the rise 0.012-0.015 mV referred to the input);
+       ``ramp``; tests/test_trim.py. Not covered: this deck (the comparator, trim DAC and top-plate switches, as
+       in the trim bench) keeps the nearer codes with the old 1.0 and 2.5 ns probes too (bias under 0.01 mV,
+       also at reltol 1e-3, design runs), so the 0.30-0.44 mV seen in the whole-circuit ramp is not reproduced
+       here and the row would not have caught it.
+   * - D4
+     - Each quad band ran its tracks in one order and the bias verticals sat on one side: sp/sn 34.25 / 37.22 fF,
+       inp/inn 6.01 / 8.80 fF, vtrp/vtrn 6.83 / 10.48 fF (extracted); four ports labelled twice.
+     - The common-centroid matching was not carried into the wiring
+     - Tracks swapped at the axis in every quad band, bias and tail verticals in mirrored pairs, the help tail's
+       verticals clear of the latch crossover, ports labelled once, substrate ties around the pairs. The tail and
+       window nets keep one vertical each (a mirrored pair broke the noise deck's pre-gain check, Design failures,
+       Layout).
+     - ``latch`` on the extraction prints the totals and couplings (``wiring_*``, ``coupling_*``): lp/ln 8.00 / 7.97 fF, sp/sn 40.72 / 40.41, inp/inn 10.16 / 10.32, vtrp/vtrn 10.66 / 10.76 (within 1.6 %); help tail, reset, tail and window to lp / ln 0.322 / 0.323, 0.090 / 0.090, 0.367 / 0.366 and 0.058 / 0.056 fF; summing nodes into vtrp / vtrn 4.43 / 4.47 fF.
+   * - D5
+     - comparator_noise was listed as extracted, but most of its variance comes from .noise of the preamp's
+       schematic; the pre-gain check against gm t_int / C_L cancels gm, since C_L is derived from gm.
+     - A figure labelled extracted is partly schematic; a margin hidden
+     - The figure is labelled "preamp schematic, latch extracted" in the README, the datasheet and the crossings;
+       the check is described as a test of the integration's linearity. It reads +3.2 / +10.9 / +13.6 % (tt / slow / fast) against its 15 %
+       bound.
+     - ``noise`` at every corner and crossing.
+   * - D6
+     - The hold, sampling and stress decks held the top plates with an ideal 0.5 V and loaded them with one NMOS
+       and an ideal tail.
+     - Crossing figures judged on stand-ins
+     - The trim DAC's vcm tap and the comparator on both plates, as in the comparator benches.
+     - ``hold``, ``sampling``, ``stress`` at every corner and in ``make crossings`` (doc/crossings.md).
+   * - D7
+     - The simulator_stops row misstated the cause: one Newton iterate diverges in a long step while a
+       cross-coupled pair switches; the PULSE clock can lose the breakpoint at an edge's end and step over it.
+       2 of 7 trim-range runs outside CI had stopped; in this pass the ramp at tt with the PULSE clock stopped at
+       a falling edge (76.875 us).
+     - A row's reason misstated; runs could be voided at any corner
+     - Every clocked bench uses a repeating PWL clock whose period starts in the high phase, with corners every
+       0.5 ns for 12 ns after each falling edge: the same trim codes and trip points within one 15.6 uV bisection
+       step on four samples at slow and four at fast (one fast die, whose two codes leave +0.445 and -0.457 mV,
+       now keeps the nearer), the same trim range within 0.3 uV and the same 16 ramp codes at slow, at 12 % more
+       CPU in the trim bench (236 s against 211 s for four fast samples). Corners over the restoring latch's
+       reset as well gave the same figures at 1.45 times the CPU and are not used; the trim benches keep their
+       retry, and the row is reworded.
+     - ``trim``, ``trimrange``, ``trimchoice``, ``ramp`` in CI and ``make crossings``, with each retry printed
+       and counted in the README; tests/test_attempts.py (the clock's edges and corners).

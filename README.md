@@ -34,34 +34,45 @@ sections 3-5).
 
 ## Results
 
-Figures of `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit a8afbc1 on 2026-12-23 (CI
+Figures of `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit @COMMIT@ on 2026-12-23 (CI
 run), with the comparator extracted from its drawn layout and the other blocks as schematics, and of
 `signoff sim signoff/adc.toml latch noise trimrange --schematic` on the same circuits (schematic run), which
 simulates the comparator's schematic, without wire loads, in its place. The ramp and trim benches were not run on
 the schematic in this pass. The CI run of signoff/adc.toml ended SIGNOFF OPEN: every failing row is in
 signoff/pending, and all of them wait for the behavioural model or the logic's flow.
 `signoff run signoff/comparator.toml` on the comparator alone ended SIGNOFF PASS (DRC 0, LVS match, latch_tau on
-the extraction).
+the extraction, and its layout fault caught by latch_tau at 1.178 ns).
 
 | row | limit | schematic tt / slow / fast | extracted tt / slow / fast |
 |---|---|---|---|
-| conversion_tt, conversion: ramp error from the best-fit line (LSB) | ≤ 2 | | 0.43 / 0.52 / 0.50 |
-| ramp offset error (LSB) | | | -0.15 / -0.78 / +0.03 |
+| conversion_tt, conversion: ramp error from the best-fit line (LSB) | ≤ 2 | | 0.45 / 0.76 / 0.45 |
+| ramp offset error (LSB) | | | -0.34 / -1.09 / -0.34 |
 | power, core supply and reference, tt only in the specification (µW) | ≤ 48 | | 41.5 / 34.8 / 49.7 |
-| trim_range: reach from mid code, smaller side (mV) | ≥ 25 | 28.29 / 28.06 / 28.70 * | 28.32 / 28.08 / 28.71 |
-| latch_tau (ns) | ≤ 1 | 0.408 / 0.497 / 0.382 | 0.309 / 0.366 / 0.270 |
-| comparator_noise, an estimate from .noise (mV rms) | ≤ 0.4 | 0.321 / 0.279 / 0.383 | 0.263 / 0.237 / 0.309 |
-| trim_offset: after trim, 40 samples (mV) | ±1 | | slow -0.38 to +0.44, fast -0.45 to +0.43 |
-| offset before trim, same samples (mV) | | | slow -8.2 to +6.1, fast -8.5 to +6.1 |
+| trim_range: reach from mid code, smaller side (mV) | ≥ 25 | 28.31 / 28.06 / 28.70 | 28.31 / 28.05 / 28.70 |
+| latch_tau (ns), fit's slopes within 1 % (schematic) and 3 % (extracted) | ≤ 1 | 0.405 / 0.495 / 0.380 | 0.510 / 0.640 / 0.483 |
+| comparator_noise, an estimate from .noise, preamp schematic, latch extracted (mV rms) | ≤ 0.4 | 0.320 / 0.279 / 0.383 (all schematic) | 0.260 / 0.233 / 0.306 |
+| trim_offset: after trim, 40 samples (mV) | ±1 | | slow -0.44 to +0.43, fast -0.45 to +0.46 |
+| offset before trim, same samples (mV) | | | slow -8.3 to +6.0, fast -8.7 to +6.0 |
+| trim_choice: dies either side of the midpoint between two codes that keep the nearer one | 2 | | slow 2, fast 2 (design runs) |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (RTL, no corner) | |
 | sndr, model_match, flow rows | | not built yet | |
 
-No run in the CI run stopped in the simulator. \* The schematic run's trim range bench at fast stopped with
-ngspice's 'timestep too small' and ran through again with a tighter truncation check; signoff voids such a run, so
-that figure is the rerun's (doc/failures.md, Comparator). Such stops, about one run in forty outside CI, stand in
-signoff/pending as a 'tool:' row. The fitted latch_tau on the extraction is uneven (its slopes lie 43-48 % apart)
-and reads low: a trial drawing whose fit was even gave 0.43-0.56 ns at the three corners, extracted (doc/failures.md,
-Layout).
+The extracted comparator's wiring is balanced (latch bench on the extraction, CI run): lp / ln 8.00 / 7.97 fF,
+sp / sn 40.72 / 40.41 fF, inp / inn 10.16 / 10.32 fF, vtrp / vtrn 10.66 / 10.76 fF; the help tail, reset, tail
+and window nets reach lp / ln with 0.322 / 0.323, 0.090 / 0.090, 0.367 / 0.366 and 0.058 / 0.056 fF.
+
+tau is fitted to the decision times of four inputs set about the decision's own trip point, which the latch bench
+finds by bisection; the extracted tau lies above the schematic's at every corner, as the 8 fF of wiring on each
+latch node makes it. The comparator noise is an estimate: .noise of the preamp's schematic gives most of its
+variance, weighted by the extracted comparator's own transient, so it is labelled "preamp schematic, latch
+extracted". Its validity check, the measured pre-gain against gm t_int / C_L, is a test of the integration's
+linearity (gm cancels in it); it reads +3.2 / +10.9 / +13.6 % against its 15 % bound.
+
+No run in the CI run, in the schematic run or in `make crossings` stopped in the simulator: none of the trim,
+trim-range and trim-choice runs retried with a tighter truncation check (0 retries in each). Every clocked bench
+now uses a clock that ngspice cannot step over; with the former PULSE clock, the ramp at tt on the present
+circuit stopped at a falling clock edge in a design run (doc/failures.md, Comparator). The retry stays for the
+restoring latch's reset, which can still throw Newton iterates far off (signoff/pending, simulator_stops).
 
 ## Commands
 

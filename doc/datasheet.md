@@ -37,7 +37,7 @@ vref is 1.0 V and ibias 10 µA at every corner. The crossings of these ranges ar
 
 A conversion takes 12 clock cycles. The input is tracked in cycles 0 and 1 and sampled when s_top opens on the
 falling edge of cycle 1. The comparator resets while clk is high; when clk falls it integrates the preamp's
-current on the latch nodes until their common mode closes the window (2.4-4.3 ns), then regenerates, and a
+current on the latch nodes until their common mode closes the window (2.3-4.2 ns), then regenerates, and a
 restoring latch fires about 20-30 ns later and sets the RS latch, which holds the decision until the next one is
 restored. The logic registers it on the rising edge that ends the cycle and switches one split half on each side;
 its controls leave as complements (ctl_b), which drive each bottom plate's clocked inverter directly.
@@ -70,60 +70,72 @@ a PMOS would add little conductance, and the trim pins drive the switches direct
 complement.
 
 In the noiseless simulations one decision stands for the 32, and the final choice is the code whose trip point
-is nearer zero, which is what the count picks on average; the whole-circuit ramp bench uses the rise of the
-latch nodes' difference during integration for that choice.
+is nearer zero, which is what the count picks on average. The whole-circuit ramp bench makes that choice by what
+the latch nodes' difference gains over the comparator's own integration window, from its reset release to its
+window close, which is the residual offset times one gain for both codes; the trimchoice bench checks that choice
+with two dies on either side of the midpoint between codes 31 and 32 (row trim_choice).
 
 ## Results
 
 Figures marked **extracted** come from `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit
-a8afbc1 on 2026-12-23, with the comparator extracted from its drawn layout (Magic, capacitance only) and the
+@COMMIT@ on 2026-12-23, with the comparator extracted from its drawn layout (Magic, capacitance only) and the
 other blocks as schematics. Figures marked **schematic** come from `signoff sim signoff/adc.toml latch noise
 trimrange --schematic` on the same circuits, with the comparator's schematic (no wire loads) in its place. The
 trim search and the ramp were not run on the schematic in this pass.
 
 | figure | limit | tt | slow | fast | kind |
 |---|---|---|---|---|---|
-| ramp error from the best-fit line, 16 codes (LSB) | ≤ 2 | 0.43 | 0.52 | 0.50 | extracted |
-| ramp gain error (%) | | +0.001 | -0.029 | -0.006 | extracted |
-| ramp offset error (LSB) | | -0.15 | -0.78 | +0.03 | extracted |
+| ramp error from the best-fit line, 16 codes (LSB) | ≤ 2 | 0.45 | 0.76 | 0.45 | extracted |
+| ramp gain error (%) | | -0.005 | -0.031 | -0.005 | extracted |
+| ramp offset error (LSB) | | -0.34 | -1.09 | -0.34 | extracted |
 | power from the core supply and the reference (µW) | ≤ 48 at tt | 41.5 | 34.8 | 49.7 | extracted |
-| trim code chosen by the ramp's test-mode trim | | 32 | 32 | 32 | extracted |
-| trim range, smaller side (mV) | ≥ 25 | 28.32 | 28.08 | 28.71 | extracted |
+| trim code chosen by the ramp's test-mode trim | | 31 | 31 | 31 | extracted |
+| trim range, smaller side (mV) | ≥ 25 | 28.31 | 28.05 | 28.70 | extracted |
 | trim steps, all 64 codes (mV) | | 0.902-0.903 | 0.895 | 0.911-0.918 | extracted |
-| correction-to-input gain of the trim | | 1.0000 | 0.9999 | 1.0002 | extracted |
-| latch regeneration time constant tau (ns) | ≤ 1 | 0.309 | 0.366 | 0.270 | extracted |
-| largest deviation of the tau fit's slopes (%) | | 43 | 46 | 48 | extracted |
-| pre-gain of the integration | | 10.6 | 12.5 | 10.0 | extracted |
-| integration window (ns) | | 3.69 | 3.72 | 3.75 | extracted |
-| smaller cascode headroom, inputs 1-100 mV (V) | | 0.304 | 0.139 | 0.470 | extracted |
+| correction-to-input gain of the trim | | 1.0000 | 0.9999 | 0.9999 | extracted |
+| latch regeneration time constant tau (ns) | ≤ 1 | 0.510 | 0.640 | 0.483 | extracted |
+| largest deviation of the tau fit's slopes (%) | ≤ 10 for a tau | 2.1 | 2.1 | 3.0 | extracted |
+| decision's trip point less the window's, the kick after the window (µV) | | 6.8 | 6.7 | 6.0 | extracted |
+| pre-gain of the integration | | 10.8 | 12.6 | 10.5 | extracted |
+| integration window (ns) | | 3.68 | 3.70 | 3.76 | extracted |
+| smaller cascode headroom, inputs 1-100 mV (V) | | 0.310 | 0.144 | 0.478 | extracted |
 | decision ready after the falling edge (ns) | | 25.7 | 31.4 | 24.8 | extracted |
-| kickback on floating plates over a cycle (µV) | | 5.9 | 7.2 | 4.8 | extracted |
+| kickback on floating plates over a cycle (µV) | | 6.6 | 7.8 | 5.8 | extracted |
 | recovery after a -0.5 V residue, decision held past the edge | | yes, yes | yes, yes | yes, yes | extracted |
-| comparator noise, input-referred, an estimate from .noise (mV rms) | ≤ 0.4 | 0.263 | 0.237 | 0.309 | extracted |
-| offset after trim, 40 samples (mV) | ±1 | | -0.38 to +0.44 | -0.45 to +0.43 | extracted |
-| offset after trim, mean and sigma of the 40 (mV) | | | +0.07, 0.27 | -0.01, 0.26 | extracted |
-| offset before trim, same samples (mV) | | | -8.2 to +6.1 | -8.5 to +6.1 | extracted |
-| trim range, smaller side (mV) | ≥ 25 | 28.29 | 28.06 | 28.70 | schematic |
-| latch tau (ns), largest slope deviation under 0.6 % | ≤ 1 | 0.408 | 0.497 | 0.382 | schematic |
-| pre-gain of the integration | | 6.4 | 7.8 | 5.7 | schematic |
-| integration window (ns) | | 2.26 | 2.32 | 2.25 | schematic |
-| smaller cascode headroom, inputs 1-100 mV (V) | | 0.336 | 0.182 | 0.486 | schematic |
-| comparator noise, an estimate from .noise (mV rms) | ≤ 0.4 | 0.321 | 0.279 | 0.383 | schematic |
+| comparator noise, input-referred, an estimate from .noise, preamp schematic, latch extracted (mV rms) | ≤ 0.4 | 0.260 | 0.233 | 0.306 | preamp schematic, latch extracted |
+| measured pre-gain against gm t_int / C_L, the noise estimate's linearity check (%) | ≤ 15 | +3.2 | +10.9 | +13.6 | extracted |
+| offset after trim, 40 samples (mV) | ±1 | | -0.44 to +0.43 | -0.45 to +0.46 | extracted |
+| offset after trim, mean and sigma of the 40 (mV) | | | +0.00, 0.26 | -0.02, 0.28 | extracted |
+| offset before trim, same samples (mV) | | | -8.3 to +6.0 | -8.7 to +6.0 | extracted |
+| dies either side of a code midpoint that keep the nearer code (trimchoice) | 2 | | 2 | 2 | extracted |
+| trim range, smaller side (mV) | ≥ 25 | 28.31 | 28.06 | 28.70 | schematic |
+| latch tau (ns), largest slope deviation under 1 % | ≤ 1 | 0.405 | 0.495 | 0.380 | schematic |
+| pre-gain of the integration | | 6.7 | 7.9 | 5.8 | schematic |
+| integration window (ns) | | 2.25 | 2.32 | 2.25 | schematic |
+| smaller cascode headroom, inputs 1-100 mV (V) | | 0.339 | 0.185 | 0.489 | schematic |
+| comparator noise, an estimate from .noise (mV rms) | ≤ 0.4 | 0.320 | 0.279 | 0.383 | schematic |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
+
+tau is fitted to the decision times at 3, 10, 30 and 100 µV above the decision's own trip point, which the latch
+bench finds by bisection on the latched sign; no tau is printed when the bisection does not see both signs or the
+fit's slopes differ by more than 10 %. The extracted tau is above the schematic's at every corner, as the 8 fF of
+wiring on each latch node makes it.
 
 The comparator noise is an estimate: .noise of the preamp alone (its schematic, since the drawn comparator is one
 flat cell) gives the short-circuit noise current into the latch nodes, weighted by the integration window and the
 regeneration of the extracted comparator's own transient, referred to the input by the transconductance, plus
-(n+2)kT/C_L of the latch over the measured pre-gain. The estimate stands only while the measured pre-gain agrees
-with gm t_int / C_L within 15 %.
+(n+2)kT/C_L of the latch over the measured pre-gain; most of its variance is the preamp's, so the figure is
+labelled "preamp schematic, latch extracted". The estimate stands only while the measured pre-gain agrees with
+gm t_int / C_L within 15 %. Since C_L is itself derived from gm and the early slope, gm cancels in that check: it
+tests that the integration is linear over the window, not gm or C_L.
 
 The offset before trim is the trimmed trip point plus the trim voltage of the chosen code (the correction pair's
 gain is 1.000 within 0.1 %, above). The offset after trim is the trip point of the chosen code, the nearer of the
-two codes around the threshold. Every one of the 80 lies within the stretch row's ±0.5 mV, and no run stopped in
-the simulator. The schematic trim range at fast is a rerun with a tighter truncation check after ngspice's
-'timestep too small', which signoff voids (Design failures, Comparator).
+two codes around the threshold. Every one of the 80 lies within the stretch row's ±0.5 mV, and no run retried in
+the simulator.
 
-The ramp's offset at slow is mostly the aperture delay above.
+The ramp's offset at slow lies 0.75 LSB below that at tt and fast, about the 0.8 LSB that the aperture delay above
+gives on the ramp's slope.
 
 Not characterised yet: SNDR and the behavioural model, the model's agreement with the ramp, and the logic's
 layout flow; each stands in signoff/pending.
@@ -131,13 +143,31 @@ layout flow; each stands in signoff/pending.
 ## Layout
 
 The comparator is drawn by layout/comparator.py from the kit's PCells: the input and correction pairs each a
-common-centroid quad with dummies, the latch pair and clamps interleaved, the differential core mirrored about its
-axis. The cell is 48.4 µm by 185.9 µm, 9,046 µm² (signoff's figure comparator.area_um2), with DRC
-0 and an LVS match in `signoff run signoff/comparator.toml`; the latch nodes carry 7.9 fF of wiring each, 2.3 fF of it
-between them (Magic's extraction in that signoff run; the drawing is unchanged since 0c1d5c7), against the plan's
-5 fF. Four attempts to lower it are recorded in the design failures (Layout), and the figure stands in
-signoff/pending; latch_tau on the extraction is within its limit at every corner. Its fit there is uneven and reads
-low: a trial drawing whose fit was even gave 0.43-0.56 ns at tt, slow and fast, extracted, outside CI.
+common-centroid quad with dummies, inside a ring of substrate ties, the latch pair and clamps interleaved, the
+differential core mirrored about its axis. Every quad band swaps its tracks at the axis, as the latch band does,
+so each p net runs the near track on one half and the far one on the other, and the bias and tail verticals of
+the preamp come in mirrored pairs. The cell is 48.4 µm by 185.9 µm, 9,046 µm² (signoff's figure
+comparator.area_um2), with DRC 0 and an LVS match in `signoff run signoff/comparator.toml` of the CI run named
+above. The latch bench prints the balance of the extracted wiring (its post script, on the same run):
+
+| nets | p side / n side (fF) | difference |
+|---|---|---|
+| latch nodes lp / ln, whole wiring | 8.00 / 7.97 | +0.3 % |
+| summing nodes sp / sn | 40.72 / 40.41 | +0.8 % |
+| inputs inp / inn | 10.16 / 10.32 | -1.6 % |
+| correction inputs vtrp / vtrn | 10.66 / 10.76 | -0.9 % |
+| help tail to lp / ln | 0.322 / 0.323 | -0.2 % |
+| reset gate to lp / ln | 0.090 / 0.090 | 0.0 % |
+| latch tail to lp / ln | 0.367 / 0.366 | +0.2 % |
+| window node to lp / ln | 0.058 / 0.056 | +2.5 % |
+| summing nodes into vtrp / vtrn | 4.43 / 4.47 | -1.0 % |
+
+Of the latch nodes' 8.0 fF, 2.3 fF lies between them, against the plan's 5 fF a node; four attempts to lower it
+are recorded in the design failures (Layout), and the figure stands in signoff/pending. latch_tau on the
+extraction is within its limit at every corner and crossing. The tail and window nets keep one vertical each:
+a mirrored pair lengthened the integration and broke the noise estimate's linearity check (Design failures,
+Layout). The neutralisation devices' source and drain share one net, and Magic's netlist counts that diffusion
+twice, about 15 fF a summing node, alike on both sides.
 
 ![Drawn comparator](plots/comparator_layout.png)
 
