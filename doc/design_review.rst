@@ -321,7 +321,8 @@ figures are from the CI run named in the README unless a row names a design run.
        0.5 ns for 12 ns after each falling edge: the same trim codes and trip points within one 15.6 uV bisection
        step on four samples at slow and four at fast (one fast die, whose two codes leave +0.445 and -0.457 mV,
        now keeps the nearer), the same trim range within 0.3 uV and the same 16 ramp codes at slow, at 12 % more
-       CPU in the trim bench (236 s against 211 s for four fast samples). Corners over the restoring latch's
+       CPU in the trim bench (236 s against 211 s for four fast samples) and 17 % more in the ramp (14.6 against
+       12.4 min at slow). Corners over the restoring latch's
        reset as well gave the same figures at 1.45 times the CPU and are not used; the trim benches keep their
        retry, and the row is reworded.
      - ``trim``, ``trimrange``, ``trimchoice``, ``ramp`` in CI and ``make crossings``, with each retry printed

@@ -34,7 +34,7 @@ sections 3-5).
 
 ## Results
 
-Figures of `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit @COMMIT@ on 2026-12-23 (CI
+Figures of `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit cae3b0d on 2026-12-23 (CI
 run), with the comparator extracted from its drawn layout and the other blocks as schematics, and of
 `signoff sim signoff/adc.toml latch noise trimrange --schematic` on the same circuits (schematic run), which
 simulates the comparator's schematic, without wire loads, in its place. The ramp and trim benches were not run on
@@ -53,7 +53,7 @@ the extraction, and its layout fault caught by latch_tau at 1.178 ns).
 | comparator_noise, an estimate from .noise, preamp schematic, latch extracted (mV rms) | ≤ 0.4 | 0.320 / 0.279 / 0.383 (all schematic) | 0.260 / 0.233 / 0.306 |
 | trim_offset: after trim, 40 samples (mV) | ±1 | | slow -0.44 to +0.43, fast -0.45 to +0.46 |
 | offset before trim, same samples (mV) | | | slow -8.3 to +6.0, fast -8.7 to +6.0 |
-| trim_choice: dies either side of the midpoint between two codes that keep the nearer one | 2 | | slow 2, fast 2 (design runs) |
+| trim_choice: dies either side of the midpoint between two codes that keep the nearer one | 2 | | slow 2, fast 2 |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (RTL, no corner) | |
 | sndr, model_match, flow rows | | not built yet | |
 
@@ -62,8 +62,8 @@ sp / sn 40.72 / 40.41 fF, inp / inn 10.16 / 10.32 fF, vtrp / vtrn 10.66 / 10.76 
 and window nets reach lp / ln with 0.322 / 0.323, 0.090 / 0.090, 0.367 / 0.366 and 0.058 / 0.056 fF.
 
 tau is fitted to the decision times of four inputs set about the decision's own trip point, which the latch bench
-finds by bisection; the extracted tau lies above the schematic's at every corner, as the 8 fF of wiring on each
-latch node makes it. The comparator noise is an estimate: .noise of the preamp's schematic gives most of its
+finds by bisection; the extracted tau lies above the schematic's at every corner, as it should with 8 fF more on
+each latch node. The comparator noise is an estimate: .noise of the preamp's schematic gives 88-89 % of its
 variance, weighted by the extracted comparator's own transient, so it is labelled "preamp schematic, latch
 extracted". Its validity check, the measured pre-gain against gm t_int / C_L, is a test of the integration's
 linearity (gm cancels in it); it reads +3.2 / +10.9 / +13.6 % against its 15 % bound.
@@ -72,7 +72,8 @@ No run in the CI run, in the schematic run or in `make crossings` stopped in the
 trim-range and trim-choice runs retried with a tighter truncation check (0 retries in each). Every clocked bench
 now uses a clock that ngspice cannot step over; with the former PULSE clock, the ramp at tt on the present
 circuit stopped at a falling clock edge in a design run (doc/failures.md, Comparator). The retry stays for the
-restoring latch's reset, which can still throw Newton iterates far off (signoff/pending, simulator_stops).
+restoring latch's reset, which the design review found can still throw Newton iterates far off at fast
+(signoff/pending, simulator_stops).
 
 ## Commands
 
@@ -92,29 +93,31 @@ the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everyt
 its reason, in signoff/pending; that list is printed by every run and holds every row, cell and fault of the
 specification that is not met or not built yet.
 
-The whole `.ci/run` of commit a8afbc1, on a clean clone with an empty HOME and nothing else running, took 21.2 min
-on this 8-core machine (130 min of CPU) and exited 0; on 2 cores its CPU would need about 65 min (an estimate; CI
-was not run on 2 cores). The CI run of cea6362, which changes documents and signoff/pending only, took 20.9 min and
-133 min of CPU and gave the same table, as did those of 5d8cc6b (19.6 min, 123 min of CPU) and 49b40c6 (21.7 min,
-137 min of CPU; documents, signoff/pending and `make test` printing the open items), each with exit 0 and no run
-stopped in the simulator. `make convert` on the clone of cea6362 took 10.6 min of CPU (layout, extraction and the
-ramp at tt). The wall times below are a run's in the CI run of a8afbc1, read from its run folders; the CPU times
-are single runs while designing, on a quiet machine.
+The whole `.ci/run` of commit cae3b0d, on a clean clone with an empty HOME and nothing else running, took 24.5 min
+on this 8-core machine (159 min of CPU) and exited 0; on 2 cores its CPU would need about 80 min (an estimate; CI
+was not run on 2 cores). The CI run of 430b45d, the same circuits and benches without the trim_choice row, took
+25.5 min (166 min of CPU) with the same figures. Against the 21.2 min of a8afbc1, the PWL clock costs 12 % more
+CPU in the trim bench and 17 % more in the ramp (design runs: four fast trim samples in 236 s against 211 s with
+the PULSE clock, the ramp at slow in 14.6 against 12.4 min, both with the same codes). `make convert` was not run
+on its own in this pass; its ramp at tt took 14.6 min in the CI run. `make crossings` on commit 430b45d took
+9.2 min with 4 runs at once (36 min of CPU). The wall times below are a run's in the CI run of cae3b0d, read from
+its run folders, with eight runs at once.
 
-| bench | runs in CI | wall time a run in the CI run | CPU a run, one run alone while designing |
-|---|---|---|---|
-| ramp (whole circuit, one corner) | 3 | 10.7-11.1 min | 10.8 min at tt |
-| trim (one mismatch sample) | 80 | 45-63 s, median 51 s | 50 s (80 samples at slow and fast in 66 CPU-min) |
-| trimrange | 3 | 71-76 s | 89 s at slow |
-| latch | 3 + 3 in signoff/comparator.toml | 114-117 s | 129 s at slow |
-| noise | 3 | 18-19 s | 20 s at slow |
-| logic | 1 | 9 s | |
-| faults: trim_string_bends (trimrange at 3 corners), help_tail_one_side (latch at 3 corners) | 1 + 1 | 82 s, 153 s | |
+| bench | runs in CI | wall time a run in the CI run |
+|---|---|---|
+| ramp (whole circuit, one corner) | 3 | 14.2-14.7 min |
+| trim (one mismatch sample) | 80 | 54-77 s, median 64 s |
+| trimrange | 3 | 97-110 s |
+| trimchoice | 2 | 111 s |
+| latch | 3 + 3 in signoff/comparator.toml | 122-128 s, 108-114 s |
+| noise | 3 | 21-30 s |
+| logic | 1 | 10 s |
+| faults: trim_string_bends (trimrange at 3 corners), latch_risers_by_straps (latch at 3 corners) | 1 + 1 | 95 s, 108 s |
 
 ## Documents
 
 - doc/datasheet.md: the reference manual, with every figure and the run that made it.
-- doc/design_review.rst: the reviews of the plan, of the first circuit and of the changed comparator, each finding
-  with its covering test or run.
+- doc/design_review.rst: the reviews of the plan, of the first circuit, of the changed comparator and of the drawn
+  comparator, each finding with its covering test or run.
 - doc/failures.md: design failures seen, their causes and fixes.
 - doc/crossings.md: the blocks at the crossings of the specification's ranges.

@@ -78,7 +78,7 @@ with two dies on either side of the midpoint between codes 31 and 32 (row trim_c
 ## Results
 
 Figures marked **extracted** come from `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit
-@COMMIT@ on 2026-12-23, with the comparator extracted from its drawn layout (Magic, capacitance only) and the
+cae3b0d on 2026-12-23, with the comparator extracted from its drawn layout (Magic, capacitance only) and the
 other blocks as schematics. Figures marked **schematic** come from `signoff sim signoff/adc.toml latch noise
 trimrange --schematic` on the same circuits, with the comparator's schematic (no wire loads) in its place. The
 trim search and the ramp were not run on the schematic in this pass.
@@ -118,13 +118,13 @@ trim search and the ramp were not run on the schematic in this pass.
 
 tau is fitted to the decision times at 3, 10, 30 and 100 µV above the decision's own trip point, which the latch
 bench finds by bisection on the latched sign; no tau is printed when the bisection does not see both signs or the
-fit's slopes differ by more than 10 %. The extracted tau is above the schematic's at every corner, as the 8 fF of
-wiring on each latch node makes it.
+fit's slopes differ by more than 10 %. The extracted tau is above the schematic's at every corner, as it should be
+with 8 fF more on each latch node.
 
 The comparator noise is an estimate: .noise of the preamp alone (its schematic, since the drawn comparator is one
 flat cell) gives the short-circuit noise current into the latch nodes, weighted by the integration window and the
 regeneration of the extracted comparator's own transient, referred to the input by the transconductance, plus
-(n+2)kT/C_L of the latch over the measured pre-gain; most of its variance is the preamp's, so the figure is
+(n+2)kT/C_L of the latch over the measured pre-gain; 88-89 % of its variance is the preamp's, so the figure is
 labelled "preamp schematic, latch extracted". The estimate stands only while the measured pre-gain agrees with
 gm t_int / C_L within 15 %. Since C_L is itself derived from gm and the early slope, gm cancels in that check: it
 tests that the integration is linear over the window, not gm or C_L.

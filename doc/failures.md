@@ -206,7 +206,9 @@ end, so one step crosses the whole edge, and a Newton iterate diverges as the la
 comparator, D7). Fix: every clocked bench uses a repeating PWL whose period starts in the high phase, with a
 corner every 0.5 ns for 12 ns after each falling edge. The same ramp with that clock ran through (trim code 31,
 ramp error 0.45 LSB). Breakpoints over the restoring latch's reset as well (14-48 ns after each rising edge) gave
-the same four fast trim samples at 1.45 times the CPU (340 s against 235 s), so they are not used.
+the same four fast trim samples at 1.45 times the CPU (340 s against 235 s), so they are not used. The PWL clock
+itself costs 12 % more CPU in the trim bench and 17 % more in the ramp (14.6 against 12.4 min at slow, the same 16
+codes).
 
 ## Layout
 
@@ -294,6 +296,13 @@ lp and ln within 0.2 % (tail, 0.367 / 0.366 fF) and 2.5 % (window, 0.058 / 0.056
 has its source and drain on the same net, and Magic's netlist gives that net's whole diffusion to the device's
 drain and again to its source, about 15 fF a node. It is the same on both sides, in the netlist only; the drawing
 is unchanged.
+
+**The planted latch-node fault's first drawing failed DRC.** Its dead-end metal3 lines beside the supply straps,
+drawn at the 0.21 um minimum spacing, gave two M3.e violations: the rule asks 0.24 um where a wire wider than
+0.195 um (the 0.4 um strap) runs beside another for more than 1 um. Fix: 0.25 um. The coupling to the strap grows
+steeply as the gap closes (with 100 um of line, 34.7 fF a node at 0.21 um, 46.8 fF at 0.15 um), so the length,
+not the gap, sets the fault's capacitance; lines run up into the capacitor band, which is not mirrored, loaded lp
+and ln up to 2 % apart, so they stop below it.
 
 ## Run time
 
