@@ -3,7 +3,7 @@ from pathlib import Path
 from typing import Callable, TypeVar
 
 from sar10 import trim, tripsearch
-from sar10.spice import Session, SimulationError, environment, parse_value, write_spiceinit
+from sar10.spice import Session, SimulationError, environment, write_spiceinit
 
 T = TypeVar("T")
 
@@ -199,20 +199,12 @@ def save_line(nets: dict[str, str]) -> str:
     return ".save " + " ".join(f"v({name})" for name in nets.values())
 
 
-def crossing(session: Session, net: str, level: float, start: float, stop: float) -> float:
-    """First time between start and stop that v(net) falls through level; no crossing is an error."""
-    session.count += 1
-    name = f"crossing{session.count}"
-    lines = session.command(f"meas tran {name} when v({net})={level:.6g} fall=1 from={start:.9e} to={stop:.9e}")
-    return parse_value(lines, name)
-
-
 def integration_rise(session: Session, nets: dict[str, str], falling: float, vdd: float) -> float:
     """What ln - lp gains over the comparator's integration window in the cycle whose clock fell at falling: from
     the release of its reset to the close of its window, so neither the reset nor the regeneration is in it. It is
     the residual offset times one gain for neighbouring trim codes."""
-    released = crossing(session, nets["reset"], RELEASE_LEVEL * vdd, falling, falling + WINDOW_SEARCH)
-    closed = crossing(session, nets["window"], CLOSE_LEVEL * vdd, released, falling + WINDOW_SEARCH)
+    released = session.fall_time(f"v({nets['reset']})", RELEASE_LEVEL * vdd, falling, falling + WINDOW_SEARCH)
+    closed = session.fall_time(f"v({nets['window']})", CLOSE_LEVEL * vdd, released, falling + WINDOW_SEARCH)
 
     def difference(instant: float) -> float:
         return session.value_at(f"v({nets['ln']})", instant) - session.value_at(f"v({nets['lp']})", instant)

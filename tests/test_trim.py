@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from sar10 import testbench, trim
-from sar10.spice import SimulationError
+from sar10.spice import Session, SimulationError
 
 STEP = 0.889e-3
 
@@ -252,6 +252,9 @@ def test_a_garbled_trip_point_fails(bad):
 class WaveformSession:
     """Stands in for an ngspice session over stored waveforms: answers the crossing and value measurements that the
     integration probe asks for."""
+
+    # the session's own crossing measurement, which sends its meas command to command() below
+    fall_time = Session.fall_time
 
     def __init__(self, time, waves):
         self.time_points = time
