@@ -101,7 +101,8 @@ CPU in the trim bench and 17 % more in the ramp (design runs: four fast trim sam
 the PULSE clock, the ramp at slow in 14.6 against 12.4 min, both with the same codes). `make convert` was not run
 on its own in this pass; its ramp at tt took 14.6 min in the CI run. `make crossings` on commit 430b45d took
 9.2 min with 4 runs at once (36 min of CPU). The wall times below are a run's in the CI run of cae3b0d, read from
-its run folders, with eight runs at once.
+its run folders, with eight runs at once; each run is one ngspice thread on its own core, so its wall time is
+close to its CPU time.
 
 | bench | runs in CI | wall time a run in the CI run |
 |---|---|---|

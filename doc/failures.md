@@ -25,6 +25,11 @@ integrates the leakage current instead.
 **Operating point failed at tt in the DAC decks.** Cause: with s_top = 0 at t = 0 the top plate floats at DC. Fix:
 the decks start with s_top = 1, and the stress deck starts from power-up with `uic`.
 
+**The stress deck's comparator on one plate pulled vcm.** When the hold, sampling and stress decks were given the
+trim DAC's vcm tap and the comparator in place of an ideal 0.5 V and one NMOS, the first stress deck loaded only
+one plate with the comparator, and at fast the one-sided load pulled the vcm tap to 0.611 V. Fix: the second plate
+carries its side of the comparator too; the plates then sit at 0.49-0.52 V at every crossing (`make crossings`).
+
 ## Trim DAC and whole circuit
 
 **A trim bench run took over 10 minutes for 27 us.** Cause: a print step of 0.2 ns in `.tran` also capped the
