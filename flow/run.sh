@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# the stock flow on rtl/sar_logic.sv, then the routed netlist's activity and power; all work under WORK
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$(realpath -m "${1:-$root/build/flow}")
+: "${FLOW_HOME:?FLOW_HOME names the OpenROAD flow}"
+platform=$FLOW_HOME/platforms/ihp-sg13g2
+results=$work/results/ihp-sg13g2/sar_logic/base
+reports=$work/reports/ihp-sg13g2/sar_logic/base
+mkdir -p "$work"
+
+make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+  NUM_CORES=2 finish
+
+mkdir -p "$work/activity"
+cd "$work/activity"
+iverilog -g2012 -o activity.vvp "$root/flow/activity_tb.sv" "$results/6_final.v" \
+  "$platform/verilog/sg13g2_stdcell.v" 2> iverilog.log || { cat iverilog.log >&2; exit 1; }
+vvp -n activity.vvp > "$reports/6_activity.rpt"
+
+TYP_LIB=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib RESULTS=$results REPORTS=$reports \
+  VCD=$work/activity/activity.vcd LOGIC_SDC=$root/flow/constraint.sdc \
+  openroad -no_init -no_splash -exit "$root/flow/power.tcl" > "$work/activity/power.log"
