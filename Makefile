@@ -12,6 +12,12 @@ build/rtl/sar_logic_cosim.vvp: $(RTL_SOURCES)
 logic:
 	python3 benches/logic.py
 
+# the logic's OpenROAD flow, all its work under build/flow
+.PHONY: flow
+
+flow:
+	bash flow/run.sh build/flow
+
 # set-up, main job and tests
 PYTHON := python3
 

@@ -92,6 +92,15 @@ two 24-bit output ports, most significant half first; the instance's bit list is
 **Verilator rejected a comment that began with the tool's own name.** Cause: Verilator reads such comments as
 pragmas. Fix: the comment was reworded.
 
+## Logic flow
+
+**The clock tree's root buffer drove 16 leaf buffers against the Liberty fanout limit of 8.** Cause: with 100 um
+between buffers, the tree builder put no buffer between the root and the 16 clusters of the 58 registers, so the
+routed block ended with one fanout violation. Fix: CTS_BUF_DISTANCE of 50 um, which gives the root a fanout of 4.
+
+**tm and rst_n had no input delay.** Cause: they had only their bound (set_max_delay), and the flow's check found
+two inputs without set_input_delay. Fix: an input delay of 0 beside the bound, so each is timed against clk.
+
 ## Comparator
 
 **The trim range bench stopped at tt with 'timestep too small' on the cascode bias node.** Seen 21 ns after a
