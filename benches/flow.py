@@ -5,6 +5,7 @@ import resource
 import subprocess
 import sys
 import time
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,6 +74,34 @@ def route_violations(metrics: dict, drc_text: str) -> int:
     if listed != drc:
         raise FlowReportError(f"the router's report lists {listed} violations, its metrics {drc}")
     return drc + antenna
+
+
+# window and whole-chip densities: met by the chip's fill around the macro, never by a block alone
+CHIP_DENSITY = re.compile(r"\bglobal\b|coverage ratio for any", re.IGNORECASE)
+
+
+def drc_markers(text: str) -> tuple[int, int]:
+    """KLayout markers of the routed GDS: (of block rules, of chip density rules)."""
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise FlowReportError(f"drc report: {error}") from None
+    categories, items = root.find("categories"), root.find("items")
+    if root.tag != "report-database" or categories is None or items is None:
+        raise FlowReportError("drc report has no categories or items")
+    rules = {category.findtext("name"): category.findtext("description") or "" for category in categories}
+    if not rules:
+        raise FlowReportError("drc report lists no rules")
+    block = density = 0
+    for item in items:
+        name = (item.findtext("category") or "").strip("'")
+        if name not in rules:
+            raise FlowReportError(f"drc marker of an unknown rule {name!r}")
+        if CHIP_DENSITY.search(rules[name]):
+            density += 1
+        else:
+            block += 1
+    return block, density
 
 
 def logic_power_w(text: str) -> float:
@@ -154,6 +183,7 @@ def main() -> int:
     logs = work / "logs" / DESIGN
     try:
         violations = route_violations(load_json(logs / "5_2_route.json"), read(reports / "5_route_drc.rpt"))
+        drc, density = drc_markers(read(reports / "6_drc.lyrdb"))
         slacks = corner_slacks(read(reports / "6_corners.rpt"))
         power = logic_power_w(read(reports / "6_power.rpt"))
         conversions = activity(read(reports / "6_activity.rpt"))
@@ -170,7 +200,11 @@ def main() -> int:
         for corner in CORNERS:
             print(f"{check}_slack_{corner}_ns = {slacks[check][corner]:.3f}")
     print(f"# worst setup at {setup_corner}, worst hold at {hold_corner}")
-    print(f"route_violations = {violations}")
+    print(f"router_violations = {violations}")
+    print(f"drc_violations = {drc}")
+    print(f"drc_chip_density_rules = {density}")
+    # the router's, its antenna nets and klayout's block rules; chip density rules apart
+    print(f"route_violations = {violations + drc}")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     # typical liberty, 1.2 V 25 C; activity of a zero-delay gate-level run of sine conversions

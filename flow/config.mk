@@ -33,3 +33,5 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # no decap cells among the fillers
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# metal fill: a macro carries its own
+export USE_FILL = 1

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# the stock flow on rtl/sar_logic.sv, then the routed netlist's activity and power; all work under WORK
+# the stock flow on rtl/sar_logic.sv and its klayout drc, then the routed netlist's activity and power;
+# all work under WORK
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:-$root/build/flow}")
@@ -10,7 +11,7 @@ reports=$work/reports/ihp-sg13g2/sar_logic/base
 mkdir -p "$work"
 
 make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-  NUM_CORES=2 finish
+  NUM_CORES=2 finish drc
 
 mkdir -p "$work/activity"
 cd "$work/activity"

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.flow import FlowReportError, corner_slacks, logic_power_w, read, route_violations, worst
+from benches.flow import FlowReportError, corner_slacks, drc_markers, logic_power_w, read, route_violations, worst
 
 CASES = Path(__file__).parent / "cases"
 
@@ -76,3 +76,13 @@ def test_route_metrics_missing_or_not_counts_fail():
 def test_missing_report_fails():
     with pytest.raises(FlowReportError):
         read(CASES / "flow_corners_absent.rpt")
+
+
+def test_drc_block_rules_apart_from_chip_density():
+    assert drc_markers((CASES / "flow_drc_known.lyrdb").read_text()) == (1, 2)
+
+
+@pytest.mark.parametrize("name", ["flow_drc_unknown_rule.lyrdb", "flow_drc_truncated.lyrdb"])
+def test_drc_unknown_rule_or_truncated_report_fails(name):
+    with pytest.raises(FlowReportError):
+        drc_markers((CASES / name).read_text())
