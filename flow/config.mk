@@ -9,6 +9,7 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export LOGIC_SDC = $(FLOW_DIR)/constraint.sdc
 
 export CORE_UTILIZATION = 40
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 export PLACE_DENSITY = 0.60
 
 # both liberty corners in every stage, so the flow repairs setup at slow and hold at fast
