@@ -40,6 +40,8 @@ def corner_slacks(text: str) -> dict[str, dict[str, float]]:
         row = re.fullmatch(rf"(\S.*?)\s+({NUMBER})", line.strip())
         if heading:
             corner, check = heading.groups()
+            if corner not in CORNERS:
+                raise FlowReportError(f"line {number}: corner {corner} is none of {', '.join(CORNERS)}")
             if corner in slacks[check]:
                 raise FlowReportError(f"line {number}: corner {corner} {check} twice")
             section = (corner, check)
@@ -68,7 +70,7 @@ def route_violations(metrics: dict, drc_text: str) -> int:
         antenna = metrics["detailedroute__antenna__violating__nets"]
     except KeyError as missing:
         raise FlowReportError(f"route metrics have no {missing}") from None
-    if not all(isinstance(value, int) and value >= 0 for value in (drc, antenna)):
+    if not all(type(value) is int and value >= 0 for value in (drc, antenna)):
         raise FlowReportError(f"route metrics are no counts: {drc!r}, {antenna!r}")
     listed = len(re.findall(r"^\s*violation type:", drc_text, re.MULTILINE))
     if listed != drc:

@@ -18,7 +18,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # liberty fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
-# the root's fanout of 8 needs a buffer every 50 um
+# a buffer every 50 um keeps the root within that fanout
 export CTS_BUF_DISTANCE = 50
 
 # timing repair after the tree, with port budgets from the built tree

@@ -8,6 +8,8 @@ work=$(realpath -m "${1:-$root/build/flow}")
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/sar_logic/base
 reports=$work/reports/ihp-sg13g2/sar_logic/base
+# a clean run: no stage is taken from an earlier one
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/activity"
 mkdir -p "$work"
 
 make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
