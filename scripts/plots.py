@@ -4,6 +4,8 @@ usage: python3 scripts/plots.py BUILD_FOLDER OUTPUT_FOLDER
 BUILD_FOLDER is the run's build/signoff/adc; the comparator in that run is its extraction, the other blocks schematics.
 """
 
+import csv
+import math
 import re
 import sys
 from pathlib import Path
@@ -16,6 +18,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 CONVERSION = re.compile(r"^# conversion \d+: input ([-+0-9.]+) V, code (\d+), error ([-+0-9.]+) LSB$")
 CODE = re.compile(r"^# code (\d+): trim voltage ([-+0-9.]+) mV, trip point ([-+0-9.]+) mV$")
 FIGURE = re.compile(r"^(offset_before_trim_mv|offset_after_trim_mv) = ([-+0-9.eE]+)$")
+SAMPLE = re.compile(r"^(tt|slow|fast) sample (\d+)$")
+CORNERS = ("tt", "slow", "fast")
+SAMPLES = 40
 
 
 def lines(path: Path) -> list[str]:
@@ -87,6 +92,68 @@ def trim_offsets(build: Path, out: Path) -> None:
     figure.savefig(out / "trim_offsets.png")
 
 
+def sndr_samples(build: Path) -> dict[str, dict[int, float]]:
+    """model.sndr_db of every corner and sample, from the rows of the binding row sndr in spec/values.csv."""
+    path = build / "spec" / "values.csv"
+    if not path.is_file():
+        sys.exit(f"plots: {path} missing")
+    found = {corner: {} for corner in CORNERS}
+    with path.open(newline="") as table:
+        for row in csv.DictReader(table):
+            if row["row"] != "sndr":
+                continue
+            where = SAMPLE.match(row["where"])
+            if not where or row["unit"] != "dB":
+                sys.exit(f"plots: {path}: sndr row {row['where']!r} in {row['unit']!r} is not a corner's sample in dB")
+            try:
+                value = float(row["value"])
+            except ValueError:
+                sys.exit(f"plots: {path}: sndr at {row['where']} is {row['value']!r}, not a number")
+            if not math.isfinite(value):
+                sys.exit(f"plots: {path}: sndr at {row['where']} is {value}")
+            found[where[1]][int(where[2])] = value
+    for corner, values in found.items():
+        if sorted(values) != list(range(1, SAMPLES + 1)):
+            sys.exit(f"plots: {path}: {len(values)} sndr samples at {corner}, expected samples 1..{SAMPLES}")
+    return found
+
+
+def model_sndr(build: Path, out: Path) -> None:
+    found = sndr_samples(build)
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    for corner, values in found.items():
+        samples = sorted(values)
+        axis.plot(samples, [values[s] for s in samples], "o", ms=3, label=corner)
+    axis.axhline(56, color="r", ls="--")
+    axis.axhline(59, color="r", ls=":")
+    axis.legend(fontsize=8)
+    finish(figure, axis, ("capacitor-mismatch sample", "SNDR (dB)"),
+           "SNDR, full-scale 19 kHz sine at 200 kS/s, model", out / "model_sndr.png")
+
+
+def model_spectrum(build: Path, out: Path) -> None:
+    found = sndr_samples(build)
+    corner, sample = min(((c, s) for c in found for s in found[c]), key=lambda key: found[key[0]][key[1]])
+    path = build / "spec" / "model" / f"{corner}_sample_{sample}" / "spectrum.txt"
+    rows = []
+    for number, line in enumerate(lines(path), 1):
+        try:
+            hertz, dbfs = (float(word) for word in line.split())
+        except ValueError:
+            sys.exit(f"plots: {path}:{number}: not a frequency and a level: {line.strip()[:60]!r}")
+        if not (math.isfinite(hertz) and math.isfinite(dbfs)):
+            sys.exit(f"plots: {path}:{number}: a frequency or level is not finite: {line.strip()[:60]!r}")
+        rows.append((hertz, dbfs))
+    hertz = [r[0] for r in rows]
+    if len(rows) < 128 or any(b <= a for a, b in zip(hertz, hertz[1:])):
+        sys.exit(f"plots: {path}: {len(rows)} rows, expected at least 128 with rising frequencies")
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    axis.plot([h / 1e3 for h in hertz], [r[1] for r in rows], lw=0.6)
+    finish(figure, axis, ("frequency (kHz)", "level (dBFS)"),
+           f"Model spectrum, {corner} sample {sample}, the lowest SNDR ({found[corner][sample]:.1f} dB)",
+           out / "model_spectrum.png")
+
+
 def main() -> int:
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -95,6 +162,8 @@ def main() -> int:
     ramp(build, out)
     trim_codes(build, out)
     trim_offsets(build, out)
+    model_sndr(build, out)
+    model_spectrum(build, out)
     return 0
 
 
