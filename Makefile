@@ -27,8 +27,14 @@ setup:
 	bash scripts/setup.sh
 
 # the main job: one whole conversion run at the typical corner
+CONVERT := build/convert
+
 convert: setup rtl layout
-	signoff sim signoff/adc.toml ramp --corner tt
+	signoff sim signoff/adc.toml ramp --corner tt --out $(CONVERT)
+	@grep -E '^# conversion|^(trim_code|ramp_err_lsb|gain_err_pct|offset_err_lsb|model_mad_lsb) =' \
+		$(CONVERT)/spec/ramp/tt/command.log
+	@$(PYTHON) scripts/plots.py --ramp $(CONVERT) $(CONVERT)
+	@echo "log: $(CONVERT)/spec/ramp/tt/command.log"
 
 test: setup rtl layout
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,8 @@
 """Draws the datasheet's plots from the logs of one `signoff run signoff/adc.toml`.
 
-usage: python3 scripts/plots.py BUILD_FOLDER OUTPUT_FOLDER
+usage: python3 scripts/plots.py [--ramp] BUILD_FOLDER OUTPUT_FOLDER
 BUILD_FOLDER is the run's build/signoff/adc; the comparator in that run is its extraction, the other blocks schematics.
+--ramp draws only the ramp's code error, from a `signoff sim signoff/adc.toml ramp --corner tt --out BUILD_FOLDER`.
 """
 
 import csv
@@ -155,11 +156,18 @@ def model_spectrum(build: Path, out: Path) -> None:
 
 
 def main() -> int:
-    if len(sys.argv) != 3:
+    arguments = sys.argv[1:]
+    ramp_only = arguments[:1] == ["--ramp"]
+    if ramp_only:
+        arguments = arguments[1:]
+    if len(arguments) != 2:
         sys.exit(__doc__)
-    build, out = Path(sys.argv[1]), Path(sys.argv[2])
+    build, out = Path(arguments[0]), Path(arguments[1])
     out.mkdir(parents=True, exist_ok=True)
     ramp(build, out)
+    if ramp_only:
+        print(f"plot: {out / 'ramp_error.png'}")
+        return 0
     trim_codes(build, out)
     trim_offsets(build, out)
     model_sndr(build, out)
