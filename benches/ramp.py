@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sar10 import rampfit, trim
+from sar10 import blocks, model, rampfit, trim
 from sar10.spice import SimulationError, environment
 from sar10.testbench import (PERIOD, ClockedTester, clock_lines, integration_rise, latch_nets, open_session,
                              save_line, trim_lines)
@@ -94,6 +94,12 @@ def body(vdd: float, nets: dict[str, str]) -> list[str]:
     ]
 
 
+def ramp_slope(time: float, start: float) -> float:
+    """d(vinp - vinn)/dt of the ramp at time."""
+    inside = start < time < start + RAMP_CYCLES * PERIOD
+    return 2 * FULL_SCALE / (RAMP_CYCLES * PERIOD) if inside else 0.0
+
+
 def crossings(time: np.ndarray, level: np.ndarray, threshold: float, rising: bool) -> np.ndarray:
     above = level > threshold
     index = np.nonzero(above[1:] != above[:-1])[0]
@@ -160,7 +166,7 @@ def main() -> int:
     samples = crossings(time, column["v(s_top)"], vdd / 2, rising=False)
     strobes = crossings(time, column["v(valid)"], vdd / 2, rising=True)
     # every conversion after test mode counts, the first one sampled on the flat start of the ramp
-    inputs, codes = [], []
+    inputs, slopes, codes = [], [], []
     for strobe in strobes:
         earlier = samples[samples < strobe]
         if not earlier.size or earlier[-1] < released:
@@ -169,10 +175,18 @@ def main() -> int:
         bits = [int(np.interp(instant, time, column[f"v({name})"]) > vdd / 2) for name in DOUT]
         codes.append(int("".join(map(str, bits)), 2))
         inputs.append(float(ramp_input(earlier[-1], ramp_start)))
+        slopes.append(ramp_slope(earlier[-1], ramp_start))
     if len(codes) < CONVERSIONS:
         raise SimulationError(f"only {len(codes)} conversions on the ramp, expected {CONVERSIONS}")
-    inputs, codes = inputs[:CONVERSIONS], codes[:CONVERSIONS]
+    inputs, slopes, codes = inputs[:CONVERSIONS], slopes[:CONVERSIONS], codes[:CONVERSIONS]
     fit = rampfit.fit(inputs, codes)
+
+    # the model on the same inputs, its parameters from its own block simulations at this corner, with the trim
+    # code that this run chose and no noise, as the transistors have none in a transient; the top plates lag the
+    # recorded input by tau(v), which the model's sampling takes
+    found = blocks.characterise()
+    levels, rates = np.array(inputs), np.array(slopes)
+    predicted = model.convert(found.params, 0.5 + levels / 2, 0.5 - levels / 2, rates / 2, -rates / 2, result.code)
 
     window = (time >= ramp_start) & (time <= ramp_stop)
     supply = -np.trapezoid(column["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
@@ -180,7 +194,8 @@ def main() -> int:
     power = supply * vdd + reference * float(env["SIGNOFF_VREF"])
 
     for index, (volts, code) in enumerate(zip(inputs, codes)):
-        print(f"# conversion {index}: input {volts:+.5f} V, code {code}, error {fit.errors_lsb[index]:+.3f} LSB")
+        print(f"# conversion {index}: input {volts:+.5f} V, code {code}, error {fit.errors_lsb[index]:+.3f} LSB, "
+              f"model code {predicted[index]}")
     print(f"trim_code = {result.code}")
     print(f"trim_in_reach = {int(result.in_reach)}")
     print(f"ramp_err_lsb = {fit.max_error_lsb:.4f}")
@@ -189,6 +204,8 @@ def main() -> int:
     print(f"power_uw = {power * 1e6:.3f}")
     print(f"supply_power_uw = {supply * vdd * 1e6:.3f}")
     print(f"reference_power_uw = {reference * float(env['SIGNOFF_VREF']) * 1e6:.3f}")
+    print(f"model_tau_mid_ns = {np.interp(0.5, found.lag.levels, found.lag.tau) * 1e9:.3f}")
+    print(f"model_mad_lsb = {np.mean(np.abs(predicted - np.array(codes))):.4f}")
     return 0
 
 

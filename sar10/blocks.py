@@ -103,11 +103,11 @@ def dac_weights() -> DacFigures:
     return DacFigures(weights, dummy, parasitic)
 
 
-# tracking run: the pin ramps across the input range, up and then down, at about three times the full-scale
-# sine's steepest slope
-RAMP_LOW = -0.1
-RAMP_HIGH = 1.1
-RAMP_TIME = 4e-6
+# tracking run: the pin ramps across the input range, up and then down, at about five times the full-scale
+# sine's steepest slope, and 0.2 V beyond it, so the lag has settled to 1e-3 at slow (85 ns) where it is read
+RAMP_LOW = -0.2
+RAMP_HIGH = 1.2
+RAMP_TIME = 4.8e-6
 HOLD_TIME = 0.4e-6
 # the bootstrap capacitor charges while s_in is low
 CHARGE_TIME = 0.2e-6
@@ -175,19 +175,34 @@ def tracking_lag() -> LagFigures:
     units = np.array([model.UNITS[name] for name in model.PLATES], dtype=float)
     charge = sum(unit * (plate - top) for unit, plate in zip(units, plates)) + (dummy - top)
     held = COMMON_MODE + charge / (units.sum() + 1)
-    lag = source - held
+    return ramp_lag(time, source, held, LAG_LEVELS, RAMP_LOW, RAMP_HIGH, HOLD_TIME, RAMP_TIME)
 
-    slope = (RAMP_HIGH - RAMP_LOW) / RAMP_TIME
-    start = HOLD_TIME
-    rising = (time > start) & (time < start + RAMP_TIME)
-    falling = (time > start + RAMP_TIME + HOLD_TIME) & (time < start + 2 * RAMP_TIME + HOLD_TIME)
-    up = np.interp(LAG_LEVELS, source[rising], lag[rising])
-    fall_order = np.argsort(source[falling])
-    down = np.interp(LAG_LEVELS, source[falling][fall_order], lag[falling][fall_order])
+
+def ramp_lag(time: np.ndarray, source: np.ndarray, held: np.ndarray, levels: np.ndarray, low: float,
+             high: float, hold: float, ramp: float) -> LagFigures:
+    """tau at each level from a record that rests at low, ramps to high over ramp from hold, rests for hold and
+    ramps back: held lags source by tau dv/dt on either ramp, while a static error has one sign on both."""
+    time, source, held = (np.asarray(x, dtype=float) for x in (time, source, held))
+    if not (time.shape == source.shape == held.shape) or time.ndim != 1:
+        raise SimulationError("time, source and held differ in shape")
+    if not (np.all(np.isfinite(source)) and np.all(np.isfinite(held))) or np.any(np.diff(time) <= 0):
+        raise SimulationError("the tracking record is not finite or its time does not rise")
+    lag = source - held
+    slope = (high - low) / ramp
+    rising = (time > hold) & (time < hold + ramp)
+    falling = (time > 2 * hold + ramp) & (time < 2 * hold + 2 * ramp)
+    if np.count_nonzero(rising) < 20 or np.count_nonzero(falling) < 20:
+        raise SimulationError("the tracking record holds too few points on its ramps")
+    spans = (source[rising].min(), source[rising].max(), source[falling].min(), source[falling].max())
+    if min(spans[0], spans[2]) > levels.min() or max(spans[1], spans[3]) < levels.max():
+        raise SimulationError(f"the ramps ({spans}) do not span the levels {levels.min()}..{levels.max()} V")
+    up = np.interp(levels, source[rising], lag[rising])
+    order = np.argsort(source[falling])
+    down = np.interp(levels, source[falling][order], lag[falling][order])
     tau = (up - down) / (2 * slope)
     if not np.all(np.isfinite(tau)) or np.any(tau <= 0):
         raise SimulationError(f"tracking lag not positive at every level: {tau!r}")
-    return LagFigures(LAG_LEVELS.copy(), tau, 0.5 * (up + down))
+    return LagFigures(np.asarray(levels, dtype=float).copy(), tau, 0.5 * (up + down))
 
 
 def trim_body() -> list[str]:
@@ -334,16 +349,20 @@ def comparator_trips(volts: np.ndarray) -> ComparatorFigures:
     predicted = -level / sensitivity - gain * (volts - trim_middle)
     below = int(np.clip(np.searchsorted(-predicted, 0.0) - 1, 0, trim.CODES - 2))
     low, high = integration(below, nets), integration(below + 1, nets)
-    if not high.rise > low.rise:
-        raise SimulationError(f"the integration rise does not grow from code {below} to {below + 1}: "
-                              f"{low.rise!r}, {high.rise!r} V")
-    balanced = low.trim_volts - low.rise * (high.trim_volts - low.trim_volts) / (high.rise - low.rise)
-    offset = gain * balanced
+    offset, pregain = trimmed_offset(low, high, gain)
     trips = {below: offset - gain * low.trim_volts, below + 1: offset - gain * high.trim_volts}
-    # the pre-gain, input-referred, and the window of the two runs
-    pregain = (high.rise - low.rise) / (gain * (high.trim_volts - low.trim_volts))
-    return ComparatorFigures(volts, float(offset), float(gain), trips, float(pregain),
-                             0.5 * (low.window + high.window))
+    return ComparatorFigures(volts, offset, float(gain), trips, pregain, 0.5 * (low.window + high.window))
+
+
+def trimmed_offset(low: Integration, high: Integration, gain: float) -> tuple[float, float]:
+    """The untrimmed offset and the input-referred pre-gain from the integration at two codes: the rise is zero at
+    the trim voltage that cancels the offset, and the offset is that voltage times the trim gain."""
+    step = high.trim_volts - low.trim_volts
+    if not step > 0 or not high.rise > low.rise:
+        raise SimulationError(f"the integration rise ({low.rise!r}, {high.rise!r} V) does not grow with the trim "
+                              f"voltage ({low.trim_volts!r}, {high.trim_volts!r} V)")
+    balanced = low.trim_volts - low.rise * step / (high.rise - low.rise)
+    return float(gain * balanced), float((high.rise - low.rise) / (gain * step))
 
 
 NOISE_HOLD = 0.3
