@@ -5,15 +5,17 @@ analysis of a deck sees the same mismatch draw.
 """
 
 import math
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from sar10 import model, trim
+from sar10 import model, noise, trim
 from sar10.spice import Session, SimulationError, environment, parse_value
-from sar10.testbench import open_session, trim_lines
+from sar10.testbench import (PERIOD, WINDOW_SEARCH, comparator_body, latch_nets, open_session, save_line,
+                             trim_lines)
 
 # one frequency for every capacitance: the drivers' and switches' resistances are far below the plates' reactance
 FREQUENCY = 1e6
@@ -275,7 +277,7 @@ PROBE = 0.5e-3
 @dataclass
 class Integration:
     rise: float  # what ln - lp gains over the window (V)
-    window: float  # from the reset's release to the window's close (s)
+    window: float  # from the reset's fall to the tail's return (s)
     trim_volts: float
 
 
@@ -291,8 +293,7 @@ def integration(code: int, nets: dict[str, str]) -> Integration:
     """The comparator's first integration window from an operating point at code code with shorted inputs, from
     the reset's fall to the tail's return through half the supply, as the noise bench takes it: what ln - lp
     stands at when it closes is the residual offset times the pre-gain."""
-    from sar10.testbench import PERIOD, WINDOW_SEARCH, comparator_body, save_line, trim_lines
-
+    # the tail's control sits beside the window node, in the latch's instance or flat in the extraction
     tail = nets["window"][: -len("window")] + "tailon"
     body = [line for line in comparator_body() if not line.startswith(("vtrim", "rtrim"))]
     session, env = open_session(f"integration{code}", trim_lines(code) + body + [save_line(nets), f".save v({tail})"])
@@ -310,15 +311,13 @@ def integration(code: int, nets: dict[str, str]) -> Integration:
 
 
 def comparator_trips(volts: np.ndarray) -> ComparatorFigures:
-    """Trip point of the comparator among its neighbours in the trim benches' deck. Operating points in reset give
-    the trim gain, the trip point's move against the trim voltage, as the ratio of the latch nodes' unbalance to
-    the trim voltage and to the input; they put the trip point near the reset state's balance, which the latch's
-    own mismatch moves by its weight in reset rather than over the pre-gain. So the trip point comes from the
-    first integration window at the two codes about that balance: the latch nodes' rise is the residual offset
-    times the pre-gain, and is zero at the trim voltage that trims the die. volts, the trim DAC's voltage at every
-    code from its own deck, places the codes in between."""
-    from sar10.testbench import comparator_body, latch_nets, save_line
+    """Trip point of the comparator among its neighbours, in the deck of the trim benches, at every code.
 
+    Operating points in reset give the trim gain, the ratio of the latch nodes' unbalance to the trim voltage and
+    to the input, and the codes about the reset state's balance. That balance is not the trip point: the latch
+    pair's mismatch moves it by its weight in reset, not over the pre-gain. The trip point comes from the first
+    integration window at those two codes, where the latch nodes' difference is the residual times the
+    pre-gain. volts, the trim DAC's voltage at every code from its own deck, places the other codes."""
     nets = latch_nets(Path(environment()["SIGNOFF_NETLIST"]).read_text(), "xcomp")
     body = [line for line in comparator_body() if not line.startswith(".tran")] + [save_line(nets)]
     session, env = open_session("comparator", body)
@@ -406,12 +405,10 @@ def comparator_noise(window: float, pregain: float) -> NoiseFigures:
     transconductance; (n + 2) kT/C_L over the pre-gain squared is added, with C_L = gm t_int / pregain of a
     linear integration. t_int and the pre-gain come from the comparator's integration runs. Leaving the
     regeneration out reads high."""
-    from sar10 import noise
-
     session, env = open_session("noise", noise_body())
     folder = Path(env["SIGNOFF_DIR"])
     try:
-        session.command(f"ac lin 1 1k 1k")
+        session.command("ac lin 1 1k 1k")
         session.command("let gm = mag(v(sensep) - v(sensen))")
         gm = parse_value(session.command("print gm"), "gm")
         session.command(f"noise v(sensep, sensen) vinp dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}")
@@ -424,7 +421,7 @@ def comparator_noise(window: float, pregain: float) -> NoiseFigures:
     frequency, density = noise.read_density(folder / "noise_density.txt")
     preamp = noise.weighted_current(frequency, density, window, 0.0) / gm**2
     c_l = gm * window / pregain
-    latch = noise.latch_variance(c_l, pregain, NFACTOR, float(environment_temperature()) + 273.15)
+    latch = noise.latch_variance(c_l, pregain, NFACTOR, environment_temperature() + 273.15)
     return NoiseFigures(math.sqrt(preamp + latch), math.sqrt(preamp), math.sqrt(latch), gm)
 
 
@@ -433,8 +430,6 @@ NFACTOR = 1.4
 
 
 def environment_temperature() -> float:
-    import os
-
     celsius = os.environ.get("SIGNOFF_TEMP")
     if celsius is None:
         raise SimulationError("SIGNOFF_TEMP unset")
