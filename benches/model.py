@@ -64,7 +64,8 @@ def main() -> int:
         print(f"top_parasitic_{side}_ff = {found.dac.parasitic[side] * 1e15:.3f}")
         print(f"top_total_{side}_pf = {params.total(side) * 1e12:.5f}")
 
-    print("# sampling network, tracking lag tau(v) = R(v) C and the resistance R(v) on the array's capacitance")
+    print("# sampling network, tracking lag tau(v) = R(v) C, R(v) the loop's resistance on the array's capacitance "
+          "(1 kohm source, bootstrapped switch, input switches, top-plate switch)")
     array = params.weights_p.sum() + params.dummy_p
     for level, tau in zip(found.lag.levels, found.lag.tau):
         print(f"# pin at {level:.2f} V: tau {tau * 1e9:.3f} ns, R {tau / array / 1e3:.3f} kohm")

@@ -1,10 +1,11 @@
 import math
+import shutil
 
 import numpy as np
 import pytest
 
 from sar10 import blocks, model, rampfit, sndr, trim
-from sar10.spice import SimulationError
+from sar10.spice import Session, SimulationError
 
 UNIT = 6.3e-15
 LSB = 2.0 / 1024
@@ -247,3 +248,16 @@ def test_the_offset_is_where_the_integration_rise_crosses_zero():
     assert pregain == pytest.approx(10.0)
     with pytest.raises(SimulationError, match="does not grow"):
         blocks.trimmed_offset(high, low, 1.0)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_capacitance_reads_a_known_capacitor_through_its_source(tmp_path):
+    deck = tmp_path / "deck.sp"
+    # 1.5 pF from the driven node to the meter, 10 pF from that node to ground, which the meter must not see
+    deck.write_text("capacitance\nvdrive a 0 dc 0.5 ac 1\nr1 a b 10\nc1 b top 1.5p\nc2 b 0 10p\n"
+                    "vmeter top 0 dc 0.5 ac 0\n.end\n")
+    session = Session(deck, tmp_path, tmp_path / "deck.log")
+    try:
+        assert blocks.capacitance(session, "vmeter") == pytest.approx(1.5e-12, rel=1e-3, abs=0)
+    finally:
+        session.close()

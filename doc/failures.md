@@ -356,3 +356,30 @@ samples (about 105 s of CPU each) and the three whole-circuit ramps were most of
 does not make a missing -Mdir path (checked with a one-line module), and a clean clone has no build/logic.
 Fix: the bench makes the folder first.
 
+
+## Model
+
+**The comparator's offset from operating points was 1.2-2.1 mV off the trim bench's.** With the comparator held in
+reset, the input at which ln - lp balances gave -1.58 and +5.07 mV on tt mismatch samples 1 and 2 of the trim
+bench's deck, whose clocked trim found -0.41 and +2.96 mV. Cause: in reset the latch pair carries the tail current
+with its nodes shorted, so its own mismatch counts about as much as the input pair's, where in a decision it is
+divided by the pre-gain. Fix: the operating points give only the trim gain and the two codes about that balance;
+the offset comes from the first integration window at those two codes, where ln - lp is the residual offset times
+the pre-gain. What is left of the difference is the latch's share over the pre-gain and the kick after the window,
+which only a clocked search sees.
+
+**The capacitor DAC's weights took 11 s of CPU a run.** Each of the 19 ac analyses starts from an operating point,
+which here converges only by gmin stepping after a failed direct Newton solve (193 iterations). Fix: `.option
+noopiter` in that deck goes straight to gmin stepping (92 iterations), 2.5 s in all.
+
+**The trim voltages by 64 operating points took 15 s of CPU beside the comparator.** Every operating point of the
+comparator's deck needs gmin stepping, and the trim DAC alone met a singular matrix on the way to some solutions
+(code 23 of tt sample 1, and at other codes of other draws). Fix: a dc sweep of the code on the trim DAC alone,
+whose points each start from the last one's solution, with rshunt = 1e12: 0.3 s. Its instance comes first in both
+decks, so it draws the same mismatch as in the comparator's deck (operating points of the two decks gave the same
+vtrp - vtrn to 2e-10 V on tt sample 1; the sweep's points agree with them within the solver's tolerance, a few uV).
+
+**The tracking ramps were too short for the slow corner's lag.** They started 0.1 V beyond the levels where the
+lag is read, about five time constants of 67 ns at their slope, and slow samples reach 85 ns; on a synthetic
+first-order record of 60 ns the lag at 0 and 1 V was still 35 uV from settled. Fix: ramps from -0.2 to 1.2 V, eight
+time constants of 85 ns.
