@@ -1,7 +1,7 @@
 import math
 import os
-import sys
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np

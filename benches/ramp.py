@@ -11,6 +11,7 @@ from sar10.testbench import (PERIOD, ClockedTester, clock_lines, integration_ris
 VVP = Path("build/rtl/sar_logic_cosim.vvp")
 CONVERSIONS = 16
 FULL_SCALE = 0.985
+COMMON_MODE = 0.5
 # vcm's decoupling charges with tau of about 2 us after power-up
 RESET_CYCLES = 24
 TRIM_START = 28
@@ -69,8 +70,8 @@ def body(vdd: float, nets: dict[str, str]) -> list[str]:
 
         # full-scale ramp through 1 kohm on each pin, common mode 0.5 V
         "vramp ramp_start 0 dc 1",
-        f"binp vinp_source 0 v=0.5+{level}/2",
-        f"binn vinn_source 0 v=0.5-{level}/2",
+        f"binp vinp_source 0 v={COMMON_MODE}+{level}/2",
+        f"binn vinn_source 0 v={COMMON_MODE}-{level}/2",
         "rinp vinp_source vinp 1k",
         "rinn vinn_source vinn 1k",
         "cinp vinp 0 2p",
@@ -186,7 +187,8 @@ def main() -> int:
     # recorded input by tau(v), which the model's sampling takes
     found = blocks.characterise()
     levels, rates = np.array(inputs), np.array(slopes)
-    predicted = model.convert(found.params, 0.5 + levels / 2, 0.5 - levels / 2, rates / 2, -rates / 2, result.code)
+    predicted = model.convert(found.params, COMMON_MODE + levels / 2, COMMON_MODE - levels / 2, rates / 2, -rates / 2,
+                              result.code)
 
     window = (time >= ramp_start) & (time <= ramp_stop)
     supply = -np.trapezoid(column["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])

@@ -365,8 +365,8 @@ bench's deck, whose clocked trim found -0.41 and +2.96 mV. Cause: in reset the l
 with its nodes shorted, so its own mismatch counts about as much as the input pair's, where in a decision it is
 divided by the pre-gain. Fix: the operating points give only the trim gain and the two codes about that balance;
 the offset comes from the first integration window at those two codes, where ln - lp is the residual offset times
-the pre-gain. What is left of the difference is the latch's share over the pre-gain and the kick after the window,
-which only a clocked search sees.
+the pre-gain: -0.17 and +2.29 mV on the same samples. The 0.2-0.7 mV left is not explained here; the window leaves
+out what follows it (the regeneration and the kick), which a clocked search includes.
 
 **The capacitor DAC's weights took 11 s of CPU a run.** Each of the 19 ac analyses starts from an operating point,
 which here converges only by gmin stepping after a failed direct Newton solve (193 iterations). Fix: `.option
