@@ -42,7 +42,7 @@ def self_checking_bench():
     folder.mkdir(parents=True)
     run(["verilator", "--binary", "--timing", "-j", "2",
          "-Wno-WIDTHEXPAND", "-Wno-WIDTHTRUNC", "-Wno-ZERODLY", "--top-module", "sar_logic_tb",
-         "-Mdir", folder, "-o", "sar_logic_tb", BENCH, *RTL], timeout=600)
+         "-Mdir", folder, "-o", "sar_logic_tb", f"-I{BENCH.parent}", BENCH, *RTL], timeout=600)
     text = run([folder / "sar_logic_tb"], timeout=300)
     return figure(text, "conversions_checked"), figure(text, "bench_failures"), text
 

@@ -5,7 +5,6 @@ module activity_tb;
 
   localparam real HALF = 208.333;
   localparam int  CONVERSIONS = 48;
-  localparam real LSB = 2.0 / 1024.0;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -19,20 +18,7 @@ module activity_tb;
 
   always #(HALF) clk = !clk;
 
-  // dac: units of each side's switched halves, as in the architecture's split array
-  function automatic int side_units(input logic [16:0] side);
-    int units = side[0];
-    for (int index = 1; index <= 16; index++)
-      if (side[index]) units += 1 << (((index + 1) >> 1) - 1);
-    return units;
-  endfunction
-
-  function automatic int ideal_code(input real vin);
-    real position = (vin + 1.0) / LSB;
-    if (position <= 0.0) return 0;
-    if (position >= 1024.0) return 1023;
-    return int'($ceil(position)) - 1;
-  endfunction
+  `include "adc_model.svh"
 
   real vin, held, sampled;
   always @(negedge s_top) held = vin;
@@ -42,7 +28,7 @@ module activity_tb;
   assign ctl = ~ctl_b;
   always @(negedge clk) begin
     #5;
-    if (cen) cmp = held > real'(side_units(ctl[33:17]) - side_units(ctl[16:0])) / 512.0;
+    if (cen) cmp = held > dac_level(ctl);
   end
 
   always @(posedge clk) vin = 0.98 * $sin(2.0 * 3.141592653589793 * 19.0e3 * $realtime * 1.0e-9);

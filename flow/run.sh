@@ -17,7 +17,7 @@ make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" W
 
 mkdir -p "$work/activity"
 cd "$work/activity"
-iverilog -g2012 -o activity.vvp "$root/flow/activity_tb.sv" "$results/6_final.v" \
+iverilog -g2012 -I "$root/tests/logic" -o activity.vvp "$root/flow/activity_tb.sv" "$results/6_final.v" \
   "$platform/verilog/sg13g2_stdcell.v" 2> iverilog.log || { cat iverilog.log >&2; exit 1; }
 vvp -n activity.vvp > "$reports/6_activity.rpt"
 

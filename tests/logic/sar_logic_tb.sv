@@ -5,7 +5,6 @@ module sar_logic_tb;
   // half period on the 1 ps grid, so that edges never drift against the stimulus
   localparam real HALF = 208.333;
   localparam real PERIOD = 2.0 * HALF;
-  localparam real LSB = 2.0 / 1024.0;
   localparam int  CYCLES = 12;
   localparam int  RANDOM_CONVERSIONS = 3000;
   localparam logic [16:0] MID = 17'b1_0101_0101_0101_0100;
@@ -47,24 +46,7 @@ module sar_logic_tb;
     return low + (high - low) * real'(next_random()) / 4294967296.0;
   endfunction
 
-  // capacitive dac
-  function automatic int side_units(input logic [16:0] side);
-    int units = side[0];
-    for (int index = 1; index <= 16; index++)
-      if (side[index]) units += 1 << (((index + 1) >> 1) - 1);
-    return units;
-  endfunction
-
-  function automatic real dac_level(input logic [33:0] bits);
-    return real'(side_units(bits[33:17]) - side_units(bits[16:0])) / 512.0;
-  endfunction
-
-  function automatic int ideal_code(input real vin);
-    real position = (vin + 1.0) / LSB;
-    if (position <= 0.0) return 0;
-    if (position >= 1024.0) return 1023;
-    return int'($ceil(position)) - 1;
-  endfunction
+  `include "adc_model.svh"
 
   // sampling network and comparator
   real vin = 0.0;
