@@ -46,7 +46,9 @@ part is not built yet, the row says so and the part stands in ``signoff/pending`
      - Breaks the check of a binding row
      - The short-circuit noise current into the latch nodes is weighted by the integration and regeneration
        windows and divided by the transconductance; (n+2)kT/C over the pre-gain is added.
-     - ``noise`` bench; ``tests/test_noise.py`` feeds the weighting a white spectrum of known answer.
+     - ``noise`` bench; ``tests/test_noise.py`` feeds the weighting a white spectrum of known answer. The
+       ``model`` bench takes its decision noise from the same method without the regeneration weighting, so it
+       reads 6.5-7.6 % above the noise bench at tt, slow and fast, and prints it as an estimate.
    * - R6
      - Test mode kept the DAC switching under held top plates, a tm edge mid-frame produced a valid code of the
        DAC's own state, and reset with the input switches on left the bootstrap capacitors empty.
@@ -62,8 +64,11 @@ part is not built yet, the row says so and the part stands in ``signoff/pending`
      - Breaks the function, unfounded budget
      - Input switches at most 10 kohm at slow mid-rail; trim tree at L = 1 um; the model takes its distortion
        from a transistor run of the 19 kHz sine.
-     - ``sampling`` deck prints ``ron_ohm`` and ``hd3_dbc`` at each corner. The model that reads it is not built
-       yet (pending).
+     - ``sampling`` deck prints ``ron_ohm`` and ``hd3_dbc`` at each corner. The ``model`` bench measures the
+       tracking lag tau(v) of the bootstrapped switch, the DAC's input switches and the top plate's switch at
+       11 pin levels in each run's own transistor simulation (rising and falling ramps, so a static error
+       cancels), and its sine carries that lag, which sets its HD3; ``tests/test_model.py`` checks the lag's
+       equation.
    * - R8
      - A large residue cuts off one cascode and its summing node takes about 130 ns of the 208 ns window to
        recover.
@@ -181,8 +186,10 @@ its failing case, severity, fix and covering test or run.
    * - C11
      - ``make convert`` ended with make Error 1 because the ramp bench prints no model_mad_lsb.
      - Breaks the main command
-     - Not fixed in this pass: the ramp bench prints model_mad_lsb only once the model exists, and until then ``make convert`` ends with make's error on that row, as the README says.
-     - ``make convert``.
+     - The ramp bench runs the model on its own 16 inputs, with parameters from its own block simulations and the
+       trim code of its transistor run, and prints model_mad_lsb; ``make convert`` then shows the codes, the fit,
+       its log and its plot.
+     - ``make convert``; the ``ramp`` bench in CI (row model_match at every corner).
    * - C12
      - The tau fit over 10 uV-1 mV included a large-signal point and read about 7 % low at slow.
      - The printed figure reads low
