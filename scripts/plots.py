@@ -16,7 +16,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CONVERSION = re.compile(r"^# conversion \d+: input ([-+0-9.]+) V, code (\d+), error ([-+0-9.]+) LSB$")
+CONVERSION = re.compile(r"^# conversion \d+: input ([-+0-9.]+) V, code (\d+), error ([-+0-9.]+) LSB, model code (\d+)$")
 CODE = re.compile(r"^# code (\d+): trim voltage ([-+0-9.]+) mV, trip point ([-+0-9.]+) mV$")
 FIGURE = re.compile(r"^(offset_before_trim_mv|offset_after_trim_mv) = ([-+0-9.eE]+)$")
 SAMPLE = re.compile(r"^(tt|slow|fast) sample (\d+)$")
@@ -49,8 +49,12 @@ def ramp(build: Path, out: Path) -> None:
     rows = matches(build / "spec" / "ramp" / "tt" / "command.log", CONVERSION)
     volts = [float(r[0]) for r in rows]
     errors = [float(r[2]) for r in rows]
+    # the model's codes against the transistors' best-fit line
+    model_errors = [error + int(r[3]) - int(r[1]) for error, r in zip(errors, rows)]
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
-    axis.plot(volts, errors, "o-")
+    axis.plot(volts, errors, "o-", label="transistors")
+    axis.plot(volts, model_errors, "x", label="model")
+    axis.legend(fontsize=8)
     axis.axhline(2, color="r", ls="--")
     axis.axhline(-2, color="r", ls="--")
     finish(figure, axis, ("differential input (V)", "code error (LSB)"),
