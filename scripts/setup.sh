@@ -16,4 +16,13 @@ if ! command -v signoff >/dev/null; then
   exit 1
 fi
 
+# the layout tools and the OpenROAD flow come with the machine too, not from Debian
+for tool in klayout openroad; do
+  command -v "$tool" >/dev/null || { echo "setup: $tool is not installed on this machine" >&2; exit 1; }
+done
+if [ ! -f "${FLOW_HOME:-/nonexistent}/Makefile" ]; then
+  echo "setup: FLOW_HOME does not name the OpenROAD flow" >&2
+  exit 1
+fi
+
 python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt

@@ -83,8 +83,8 @@ pytest and matplotlib from PyPI):
     make convert    # the main job: one whole conversion run at the typical corner (power-up, trim, 16-sample ramp)
     make test       # the tests: pytest, the comparator's layout, then `signoff run` on every configuration in signoff/
 
-`make convert` ends with make's error until the behavioural model exists, because the ramp bench's row model_match
-has no value yet; its other figures are printed above that error. `make crossings` runs each block's shortest bench
+`make convert` prints the ramp's figures, its 16 codes beside the model's, the fit, and where its log and its
+plot of the code error lie (build/convert). `make flow` runs the logic's OpenROAD flow alone (build/flow). `make crossings` runs each block's shortest bench
 at the crossings of the specification's ranges (doc/crossings.md). `.ci/run` runs `make test` and passes with an
 empty HOME.
 
