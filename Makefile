@@ -36,10 +36,19 @@ convert: setup rtl layout
 	@$(PYTHON) scripts/plots.py --ramp $(CONVERT) $(CONVERT)
 	@echo "log: $(CONVERT)/spec/ramp/tt/command.log"
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# the configurations run side by side, each output printed whole when its run ends; one after the other, the
+# comparator's would keep five of eight cores idle for about four minutes
 test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(CONFIGS:signoff/%.toml=signoff-%)
 	@echo 'Open items, signoff/pending:'; cat signoff/pending
+
+.PHONY: $(CONFIGS:signoff/%.toml=signoff-%)
+
+$(CONFIGS:signoff/%.toml=signoff-%): signoff-%:
+	signoff run signoff/$*.toml
 
 # drawn comparator
 PDK_ROOT ?= /opt/pdk

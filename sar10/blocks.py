@@ -26,11 +26,14 @@ SOURCE_OHMS = 1e3
 PIN_FARADS = 2e-12
 
 
-def capacitance(session: Session, source: str) -> float:
-    """Capacitance that an ac analysis sees through voltage source source (its ac current over j 2 pi f)."""
+def capacitances(session: Session, sources: list[str]) -> dict[str, float]:
+    """Capacitance that one ac analysis sees through each voltage source (its ac current over j 2 pi f)."""
     session.command(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-    session.command(f"let farads = abs(imag(i({source}))) / (2 * pi * {FREQUENCY:g})")
-    return parse_value(session.command("print farads"), "farads")
+    found = {}
+    for source in sources:
+        session.command(f"let farads = abs(imag(i({source}))) / (2 * pi * {FREQUENCY:g})")
+        found[source] = parse_value(session.command("print farads"), "farads")
+    return found
 
 
 def dac_controls(side: str) -> list[str]:
@@ -74,8 +77,9 @@ def dac_weights() -> DacFigures:
         for index, name in enumerate(model.PLATES):
             for side in ("p", "n"):
                 session.alter(f"vc{side}{name}", 0.0)
+            both = capacitances(session, ["vtopp", "vtopn"])
             for side in ("p", "n"):
-                weights[side][index] = capacitance(session, f"vtop{side}")
+                weights[side][index] = both[f"vtop{side}"]
             for side in ("p", "n"):
                 session.alter(f"vc{side}{name}", vdd)
         for side in ("p", "n"):
@@ -85,7 +89,8 @@ def dac_weights() -> DacFigures:
         session.alter("vs_in", vdd)
         for side in ("p", "n"):
             session.command(f"alter @vbus{side}[acmag] = 1")
-        tracking = {side: capacitance(session, f"vtop{side}") for side in ("p", "n")}
+        both = capacitances(session, ["vtopp", "vtopn"])
+        tracking = {side: both[f"vtop{side}"] for side in ("p", "n")}
         for side in ("p", "n"):
             session.command(f"alter @vbus{side}[acmag] = 0")
         session.alter("vs_in", 0.0)
@@ -93,7 +98,8 @@ def dac_weights() -> DacFigures:
         # the whole top plate while converting
         for side in ("p", "n"):
             session.command(f"alter @vtop{side}[acmag] = 1")
-        whole = {side: capacitance(session, f"vtop{side}") for side in ("p", "n")}
+        both = capacitances(session, ["vtopp", "vtopn"])
+        whole = {side: both[f"vtop{side}"] for side in ("p", "n")}
     finally:
         session.close()
 

@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -250,14 +249,15 @@ def test_the_offset_is_where_the_integration_rise_crosses_zero():
         blocks.trimmed_offset(high, low, 1.0)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_capacitance_reads_a_known_capacitor_through_its_source(tmp_path):
+def test_capacitances_read_known_capacitors_through_their_sources_in_one_analysis(tmp_path):
     deck = tmp_path / "deck.sp"
-    # 1.5 pF from the driven node to the meter, 10 pF from that node to ground, which the meter must not see
-    deck.write_text("capacitance\nvdrive a 0 dc 0.5 ac 1\nr1 a b 10\nc1 b top 1.5p\nc2 b 0 10p\n"
-                    "vmeter top 0 dc 0.5 ac 0\n.end\n")
+    # 1.5 pF and 0.5 pF from the driven node to two meters, 10 pF from that node to ground, which no meter must see
+    deck.write_text("capacitance\nvdrive a 0 dc 0.5 ac 1\nr1 a b 10\nc1 b top 1.5p\nc2 b 0 10p\nc3 b other 0.5p\n"
+                    "vmeter top 0 dc 0.5 ac 0\nvother other 0 dc 0.5 ac 0\n.end\n")
     session = Session(deck, tmp_path, tmp_path / "deck.log")
     try:
-        assert blocks.capacitance(session, "vmeter") == pytest.approx(1.5e-12, rel=1e-3, abs=0)
+        found = blocks.capacitances(session, ["vmeter", "vother"])
+        assert found["vmeter"] == pytest.approx(1.5e-12, rel=1e-3, abs=0)
+        assert found["vother"] == pytest.approx(0.5e-12, rel=1e-3, abs=0)
     finally:
         session.close()
