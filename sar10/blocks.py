@@ -232,8 +232,9 @@ def trim_voltages() -> np.ndarray:
     for bit in range(trim.BITS):
         level = f"floor(v(code)/{1 << bit}+0.01)-2*floor(v(code)/{2 << bit}+0.01)"
         body += [f"btrim{bit} trim{bit}_source 0 v={{vdd}}*({level})", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
-    # the string's nodes can meet a singular matrix on the way to a solution without a shunt
-    body += ["vcode code 0 0", ".option rshunt=1e12"]
+    # the string's nodes can meet a singular matrix on the way to a solution without a shunt; at the run's reltol of
+    # 1e-4 each tap would be solved only to about 50 uV, a twentieth of a step
+    body += ["vcode code 0 0", ".option rshunt=1e12 reltol=1e-7"]
     session, env = open_session("trimcodes", body)
     try:
         session.command(f"dc vcode 0 {trim.CODES - 1} 1")

@@ -388,6 +388,11 @@ whose points each start from the last one's solution, with rshunt = 1e12: 0.3 s.
 decks, so it draws the same mismatch as in the comparator's deck (operating points of the two decks gave the same
 vtrp - vtrn to 2e-10 V on tt sample 1; the sweep's points agree with them within the solver's tolerance, a few uV).
 
+**The model's trim steps read 0.855-0.950 mV at tt without mismatch**, where the trim-range bench finds
+0.902-0.903 mV (CI run of a8af5d9). Cause: the dc sweep of the code ran at the runs' reltol of 1e-4, which solves
+each tap near 0.5 V only to about 50 uV. Fix: reltol 1e-7 in that small deck alone; the steps then read
+0.9015-0.9030 mV, and the trim code and the offsets before and after trim at tt are unchanged.
+
 **The tracking ramps were too short for the slow corner's lag.** They started 0.1 V beyond the levels where the
 lag is read, about five time constants of 67 ns at their slope, and slow samples reach 85 ns; on a synthetic
 first-order record of 60 ns the lag at 0 and 1 V was still 35 uV from settled. Fix: ramps from -0.2 to 1.2 V, eight
