@@ -12,6 +12,9 @@ reports=$work/reports/ihp-sg13g2/sar_logic/base
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/activity"
 mkdir -p "$work"
 
+# a make above this script (make test runs the configurations in parallel) passes its -j and jobserver down, and
+# the flow's stages then race for their inputs
+unset MAKEFLAGS MFLAGS MAKELEVEL
 make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   NUM_CORES=2 finish drc
 

@@ -29,19 +29,22 @@ sections 3-5).
 | blocks/trimdac.spice | 6-bit trim DAC: one string of equal units, coarse taps to vtrp and fine taps to vtrn, matched filters and the vcm tap |
 | blocks/sar10_analog.spice | the analog level above, with the logic's signals as ports |
 | rtl/sar_logic.sv | the SAR controller: conversion, test mode, reset sequence |
-| sar10/ | the trim procedure, trip-point search, ramp fit, noise weighting and ngspice runner |
+| sar10/ | the trim procedure, trip-point search, ramp fit, noise weighting, SNDR measurement, the behavioural model and its block simulations, and the ngspice runner |
+| flow/ | the logic's OpenROAD flow: configuration, constraints and the script that runs it |
 | benches/, crossings/ | ngspice decks and bench commands; the crossings' configuration |
 
 ## Results
 
-Figures of `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit cae3b0d on 2026-12-23 (CI
-run), with the comparator extracted from its drawn layout and the other blocks as schematics, and of
-`signoff sim signoff/adc.toml latch noise trimrange --schematic` on the same circuits (schematic run), which
-simulates the comparator's schematic, without wire loads, in its place. The ramp and trim benches were not run on
-the schematic in this pass. The CI run of signoff/adc.toml ended SIGNOFF OPEN: every failing row is in
-signoff/pending, and all of them wait for the behavioural model or the logic's flow.
-`signoff run signoff/comparator.toml` on the comparator alone ended SIGNOFF PASS (DRC 0, LVS match, latch_tau on
-the extraction, and its layout fault caught by latch_tau at 1.178 ns).
+Figures of `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit CIRUN on 2026-12-24 (CI run),
+with the comparator extracted from its drawn layout and the other blocks as schematics, and of `signoff sim
+signoff/adc.toml latch noise trimrange --schematic` on commit cae3b0d, whose circuits are the same (schematic
+run), which simulates the comparator's schematic, without wire loads, in its place. The ramp and trim benches were
+not run on the schematic. SNDR and the trimmed yield come from the behavioural model, with its parameters from
+block simulations in the same CI run; the logic's figures come from its routed layout. Both configurations ended
+SIGNOFF PASS: signoff/adc.toml with every row met and its three planted faults caught (trim_string_bends by
+trim_range at TSB_FIG mV, weight_one_unit_short by sndr_nominal at WOUS_FIG dB, split_window_short by logic_bench
+with SWS_FIG failures), and signoff/comparator.toml on the comparator alone (DRC 0, LVS match, latch_tau on the
+extraction, its layout fault latch_risers_by_straps caught by latch_tau at LRS_FIG ns).
 
 | row | limit | schematic tt / slow / fast | extracted tt / slow / fast |
 |---|---|---|---|
@@ -54,8 +57,12 @@ the extraction, and its layout fault caught by latch_tau at 1.178 ns).
 | trim_offset: after trim, 40 samples (mV) | ±1 | | slow -0.44 to +0.43, fast -0.45 to +0.46 |
 | offset before trim, same samples (mV) | | | slow -8.3 to +6.0, fast -8.7 to +6.0 |
 | trim_choice: dies either side of the midpoint between two codes that keep the nearer one | 2 | | slow 2, fast 2 |
+| sndr: model, 40 samples, worst / median (dB) | ≥ 56 (stretch 59) | model: SNDR_ROW | |
+| trimmed yield, model, SNDR ≥ 56 dB and offset after trim within ±1 mV | | model: YIELD_ROW | |
+| model_match: model against the transistor ramp, mean absolute code difference (LSB) | ≤ 1 | | MAD_ROW |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (RTL, no corner) | |
-| sndr, model_match, flow rows | | not built yet | |
+| flow_violations, flow_setup_slack, flow_hold_slack (ns), slow and fast Liberty, 5 % derate | 0, ≥ 0, ≥ 0 | routed: FLOW_ROW | |
+| logic power, routed netlist, typical Liberty, at 2.4 MHz (µW); routed logic area (µm²) | | routed: LOGIC_ROW | |
 
 The extracted comparator's wiring is balanced (latch bench on the extraction, CI run): lp / ln 8.00 / 7.97 fF,
 sp / sn 40.72 / 40.41 fF, inp / inn 10.16 / 10.32 fF, vtrp / vtrn 10.66 / 10.76 fF; the help tail, reset, tail

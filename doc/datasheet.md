@@ -78,10 +78,11 @@ with two dies on either side of the midpoint between codes 31 and 32 (row trim_c
 ## Results
 
 Figures marked **extracted** come from `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit
-cae3b0d on 2026-12-23, with the comparator extracted from its drawn layout (Magic, capacitance only) and the
-other blocks as schematics. Figures marked **schematic** come from `signoff sim signoff/adc.toml latch noise
-trimrange --schematic` on the same circuits, with the comparator's schematic (no wire loads) in its place. The
-trim search and the ramp were not run on the schematic in this pass.
+CIRUN on 2026-12-24 (the CI run), with the comparator extracted from its drawn layout (Magic, capacitance only)
+and the other blocks as schematics. Figures marked **schematic** come from `signoff sim signoff/adc.toml latch
+noise trimrange --schematic` on commit cae3b0d, whose circuits are the same, with the comparator's schematic (no
+wire loads) in its place. The trim search and the ramp were not run on the schematic. Figures marked **model**
+come from the behavioural model in the same CI run (next section), **routed** from the logic's flow in it.
 
 | figure | limit | tt | slow | fast | kind |
 |---|---|---|---|---|---|
@@ -137,8 +138,82 @@ the simulator.
 The ramp's offset at slow lies 0.75 LSB below that at tt and fast, about the 0.8 LSB that the aperture delay above
 gives on the ramp's slope.
 
-Not characterised yet: SNDR and the behavioural model, the model's agreement with the ramp, and the logic's
-layout flow; each stands in signoff/pending.
+## Behavioural model
+
+The model (sar10/model.py) converts with the equations of the circuit: each side's top plate holds the input
+at t - tau(v) with kT/C of its whole capacitance, each bottom plate adds its own measured capacitance times its
+level, the top plate's parasitic to ground divides the result, and the comparator decides on the difference of
+the two plates against its trip point after trim, with Gaussian noise each decision. The decisions follow the
+logic's split switching. Every parameter comes from short block simulations that the model bench runs at its own
+corner and mismatch seed (sar10/blocks.py), with the comparator extracted:
+
+| parameter | block simulation |
+|---|---|
+| each bottom plate's capacitance to its top plate, the dummy and the top plate's parasitic | ac analyses of both capacitor DACs, one plate at a time at vref |
+| tracking lag tau(v) at 11 pin levels from 0 to 1 V | transient of the 1 kΩ source, bootstrapped switch, input switches and top-plate switch, on a rising and a falling ramp, so that a static error cancels |
+| vtrp - vtrn at each of the 64 codes | dc sweep of the code on the trim DAC |
+| comparator offset | first integration window at the two codes about balance, from operating points |
+| comparator noise, an estimate | .noise of the preamp (schematic) weighted by the extracted comparator's integration window; the regeneration's weighting is left out, so it reads 6.5-7.6 % above the noise bench |
+
+The model then trims its comparator with the product procedure (32 decisions a trial, with the noise) and
+converts a 4096-point coherent record of a full-scale sine of 18.994 kHz (389 cycles, the coherent frequency
+nearest 19 kHz) at 200 kS/s. sar10/sndr.py measures SNDR, SFDR and ENOB from its FFT: a rectangular window,
+the signal in its own bin, DC left out, and harmonics folded into the first Nyquist zone. A sample is good after
+trim when its SNDR is at least 56 dB and its offset after trim is within ±1 mV.
+
+| figure | limit | tt | slow | fast | kind |
+|---|---|---|---|---|---|
+| SNDR, 40 mismatch samples, worst / median / best (dB) | ≥ 56, stretch 59 | TT_SNDR | SLOW_SNDR | FAST_SNDR | model |
+| SNDR, standard deviation over the 40 (dB) | | TT_SD | SLOW_SD | FAST_SD | model |
+| ENOB, worst / median of the 40 (bits) | | TT_ENOB | SLOW_ENOB | FAST_ENOB | model |
+| SFDR, worst of the 40 (dB) | | TT_SFDR | SLOW_SFDR | FAST_SFDR | model |
+| HD3, worst of the 40 (dBc) | | TT_HD3 | SLOW_HD3 | FAST_HD3 | model |
+| SNDR without mismatch, row sndr_nominal (dB) | ≥ 56 | TT_NOM | SLOW_NOM | FAST_NOM | model |
+| trimmed yield: samples good after trim | | TT_GOOD | SLOW_GOOD | FAST_GOOD | model |
+| offset before trim, 40 samples (mV) | | TT_BEFORE | SLOW_BEFORE | FAST_BEFORE | model |
+| offset after the tester's trim, 40 samples (mV) | ±1 | TT_AFTER | SLOW_AFTER | FAST_AFTER | model |
+| model against the transistor ramp, mean absolute code difference (LSB) | ≤ 1 | TT_MAD | SLOW_MAD | FAST_MAD | model, extracted |
+| tracking lag at 0.5 V, without mismatch / over the 40 (ns) | | TT_TAU | SLOW_TAU | FAST_TAU | model parameter |
+| sampling network's resistance at 0.5 V, source included (kΩ) | | TT_R | SLOW_R | FAST_R | model parameter |
+| unit capacitor, top-plate parasitic a side (fF) | | TT_C | SLOW_C | FAST_C | model parameter |
+| kT/C of a top plate (µV rms) | | TT_KTC | SLOW_KTC | FAST_KTC | model parameter |
+| comparator noise as the model takes it, an estimate (mV rms) | | TT_NOISE | SLOW_NOISE | FAST_NOISE | model parameter |
+
+With no failing sample in 40 at any corner, the trimmed yield is 100 % of the samples; 40 samples bound a
+failure rate only below 7 % (95 % confidence). The SNDR lies about 1 dB below the quantisation limit of 61.9 dB
+without mismatch, mostly from the comparator noise; the capacitor mismatch costs the worst sample a few tenths of a
+dB more, and the sampling network's signal-dependent lag puts HD3 at -81 to -83 dBc without mismatch. On the ramp, the model gives the transistors' 16 codes at every
+corner with the sampling lag; without it the difference would be 0.19, 0.94 and 0.19 LSB at tt, slow and fast
+(a design run of the model against the codes of the CI run of cae3b0d), since the top plates' lag of TAU_SLOW ns at slow is
+about 0.8 LSB on the ramp's slope. Some inputs sit 0.03-0.10 LSB from a model transition, so the exact match is
+no wide margin (the same design run).
+
+Figure of merit (Walden, P / (2^ENOB f_s)) at tt, with the worst sample's ENOB of the model: FOM_TOTAL fJ per
+conversion step with the core, reference and logic power (ANALOG_P µW extracted and LOGIC_P µW routed), and
+FOM_ANALOG fJ with the analog power alone.
+
+## Logic
+
+The SAR logic (rtl/sar_logic.sv) goes through the kit's stock OpenROAD flow at 2.4 MHz (flow/, `make flow`),
+placed, routed and timed at the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners with a 5 % derate
+on every cell and net; those Liberty corners lie outside the specification's 0-70 °C on both sides. Its ports
+are budgeted in flow/constraint.sdc: each half cycle gives the logic 20 ns and the analog blocks the rest, and
+tm and rst_n are asynchronous inputs to two-register synchronisers.
+
+| figure | limit | value | kind |
+|---|---|---|---|
+| routing and DRC violations (router, antenna, the flow's KLayout block rules) | 0 | FLOW_VIOL | routed |
+| worst setup slack, slow / fast Liberty (ns) | ≥ 0 | FLOW_SETUP | routed |
+| worst hold slack, slow / fast Liberty (ns) | ≥ 0 | FLOW_HOLD | routed |
+| logic power, typical Liberty 1.2 V 25 °C, 48 conversions of a full-scale sine (µW) | | LOGIC_P | routed |
+| area of the routed logic: die / core (µm²) | | FLOW_AREA | routed |
+| standard cells, registers among them | | FLOW_CELLS | routed |
+
+The power is that of the routed netlist with its extracted parasitics, with each pin's activity from a zero-delay
+gate-level simulation of 48 conversions (flow/activity_tb.sv, every code checked), so glitches are not counted.
+The flow's KLayout deck also flags FLOW_DENSITY chip-level density rules (windows of up to 800 µm), which a
+block of this size can't meet alone; they are printed apart and left to the chip's fill. The flow's LVS was not
+run, since its `make lvs` fails as installed.
 
 ## Layout
 

@@ -101,6 +101,11 @@ routed block ended with one fanout violation. Fix: CTS_BUF_DISTANCE of 50 um, wh
 **tm and rst_n had no input delay.** Cause: they had only their bound (set_max_delay), and the flow's check found
 two inputs without set_input_delay. Fix: an input delay of 0 beside the bound, so each is timed against clk.
 
+**The flow stopped at once in CI with 'No rule to make target ... 2_1_floorplan.sdc'** (CI run of afa1f4b).
+Cause: make test started running the configurations in parallel with make -j, whose MAKEFLAGS (-j and the
+jobserver) reached the flow's own make through signoff and the bench, and the flow's stages raced. Fix:
+flow/run.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow.
+
 ## Comparator
 
 **The trim range bench stopped at tt with 'timestep too small' on the cascode bias node.** Seen 21 ns after a
