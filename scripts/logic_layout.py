@@ -15,5 +15,5 @@ view.max_hier()
 view.load_layer_props(os.path.join(os.environ['KLAYOUT_PATH'], 'tech', 'sg13g2.lyp'))
 view.set_config('background-color', '#ffffff')
 view.zoom_fit()
-view.save_image(png, 500, 500)  # noqa: F821
+view.save_image(png, 400, 400)  # noqa: F821
 print(f'picture: {png}')  # noqa: F821

@@ -35,16 +35,18 @@ sections 3-5).
 
 ## Results
 
-Figures of `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit CIRUN on 2026-12-24 (CI run),
+Figures of `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit 6c87dfc on 2026-12-24 (CI run),
 with the comparator extracted from its drawn layout and the other blocks as schematics, and of `signoff sim
 signoff/adc.toml latch noise trimrange --schematic` on commit cae3b0d, whose circuits are the same (schematic
 run), which simulates the comparator's schematic, without wire loads, in its place. The ramp and trim benches were
 not run on the schematic. SNDR and the trimmed yield come from the behavioural model, with its parameters from
 block simulations in the same CI run; the logic's figures come from its routed layout. Both configurations ended
 SIGNOFF PASS: signoff/adc.toml with every row met and its three planted faults caught (trim_string_bends by
-trim_range at TSB_FIG mV, weight_one_unit_short by sndr_nominal at WOUS_FIG dB, split_window_short by logic_bench
-with SWS_FIG failures), and signoff/comparator.toml on the comparator alone (DRC 0, LVS match, latch_tau on the
-extraction, its layout fault latch_risers_by_straps caught by latch_tau at LRS_FIG ns).
+trim_range at 14.38 mV, weight_one_unit_short by sndr_nominal at 51.09 dB, split_window_short by logic_bench
+with 21521 failures), and signoff/comparator.toml on the comparator alone (DRC 0, LVS match, latch_tau on the
+extraction, its layout fault latch_risers_by_straps caught by latch_tau at 1.178 ns). signoff/pending still holds
+two items of the project's own, neither a row of the specification: latch_node_wiring (8.0 fF a latch node
+against the plan's 5 fF) and simulator_stops (the retry kept against ngspice's stops; none in this run).
 
 | row | limit | schematic tt / slow / fast | extracted tt / slow / fast |
 |---|---|---|---|
@@ -57,12 +59,12 @@ extraction, its layout fault latch_risers_by_straps caught by latch_tau at LRS_F
 | trim_offset: after trim, 40 samples (mV) | ±1 | | slow -0.44 to +0.43, fast -0.45 to +0.46 |
 | offset before trim, same samples (mV) | | | slow -8.3 to +6.0, fast -8.7 to +6.0 |
 | trim_choice: dies either side of the midpoint between two codes that keep the nearer one | 2 | | slow 2, fast 2 |
-| sndr: model, 40 samples, worst / median (dB) | ≥ 56 (stretch 59) | model: SNDR_ROW | |
-| trimmed yield, model, SNDR ≥ 56 dB and offset after trim within ±1 mV | | model: YIELD_ROW | |
-| model_match: model against the transistor ramp, mean absolute code difference (LSB) | ≤ 1 | | MAD_ROW |
+| sndr: model, 40 samples, worst / median (dB) | ≥ 56 (stretch 59) | model: 60.29 / 60.74, 60.35 / 60.85, 60.09 / 60.46 (tt, slow, fast) | |
+| trimmed yield, model, SNDR ≥ 56 dB and offset after trim within ±1 mV | | model: 40 of 40 at every corner | |
+| model_match: model against the transistor ramp, mean absolute code difference (LSB) | ≤ 1 | | 0.00 / 0.00 / 0.00 |
 | logic_bench, logic_reset | 0, 0 | 0, 0 (RTL, no corner) | |
-| flow_violations, flow_setup_slack, flow_hold_slack (ns), slow and fast Liberty, 5 % derate | 0, ≥ 0, ≥ 0 | routed: FLOW_ROW | |
-| logic power, routed netlist, typical Liberty, at 2.4 MHz (µW); routed logic area (µm²) | | routed: LOGIC_ROW | |
+| flow_violations, flow_setup_slack, flow_hold_slack (ns), slow and fast Liberty, 5 % derate | 0, ≥ 0, ≥ 0 | routed: 0, 18.40 (slow), 0.103 (fast) | |
+| logic power, routed netlist, typical Liberty, at 2.4 MHz (µW); routed logic area (µm²) | | routed: 15.1; die 18,735, core 9,954 | |
 
 The extracted comparator's wiring is balanced (latch bench on the extraction, CI run): lp / ln 8.00 / 7.97 fF,
 sp / sn 40.72 / 40.41 fF, inp / inn 10.16 / 10.32 fF, vtrp / vtrn 10.66 / 10.76 fF; the help tail, reset, tail
@@ -74,6 +76,12 @@ each latch node. The comparator noise is an estimate: .noise of the preamp's sch
 variance, weighted by the extracted comparator's own transient, so it is labelled "preamp schematic, latch
 extracted". Its validity check, the measured pre-gain against gm t_int / C_L, is a test of the integration's
 linearity (gm cancels in it); it reads +3.2 / +10.9 / +13.6 % against its 15 % bound.
+
+The model's parameters come from its own block simulations at each run's corner and seed (doc/datasheet.md,
+Behavioural model); its SNDR of a full-scale 18.994 kHz sine at 200 kS/s is 60.09 dB for the worst of the 120
+samples (fast sample 7), every sample is good after trim, and on the ramp it gives the transistors' 16 codes at
+every corner. The figure of merit at tt is 335 fJ per conversion step with the logic's power and 246 fJ without
+it (model ENOB, transistor and routed power).
 
 No run in the CI run, in the schematic run or in `make crossings` stopped in the simulator: none of the trim,
 trim-range and trim-choice runs retried with a tighter truncation check (0 retries in each). Every clocked bench
@@ -100,27 +108,31 @@ the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everyt
 its reason, in signoff/pending; that list is printed by every run and holds every row, cell and fault of the
 specification that is not met or not built yet.
 
-The whole `.ci/run` of commit cae3b0d, on a clean clone with an empty HOME and nothing else running, took 24.5 min
-on this 8-core machine (159 min of CPU) and exited 0; on 2 cores its CPU would need about 80 min (an estimate; CI
-was not run on 2 cores). The CI run of 430b45d, the same circuits and benches without the trim_choice row, took
-25.5 min (166 min of CPU) with the same figures. Against the 21.2 min of a8afbc1, the PWL clock costs 12 % more
-CPU in the trim bench and 17 % more in the ramp (design runs: four fast trim samples in 236 s against 211 s with
-the PULSE clock, the ramp at slow in 14.6 against 12.4 min, both with the same codes). `make convert` was not run
-on its own in this pass; its ramp at tt took 14.6 min in the CI run. `make crossings` on commit 430b45d took
-9.2 min with 4 runs at once (36 min of CPU). The wall times below are a run's in the CI run of cae3b0d, read from
-its run folders, with eight runs at once; each run is one ngspice thread on its own core, so its wall time is
-close to its CPU time.
+The whole `.ci/run` of commit 6c87dfc, on a clean clone with an empty HOME and nothing else running, took 27.0 min
+on this 8-core machine and exited 0, with both configurations running side by side; the runs' wall times add up
+to 207 min, which bounds their CPU time from above, since up to eleven runs shared the eight cores while the
+comparator's configuration ran. On 2 cores CI would need about 105 min (an estimate from that sum; CI was not run
+on 2 cores). The CI run of afa1f4b took 25.7 min with the flow bench failing at once (doc/failures.md, Logic
+flow), and that of a8af5d9, with the configurations one after the other and the DAC's weights read one side at
+a time, 33.2 min. `make convert` was not run on its own in this pass; its ramp at tt took 16.6 min in the CI run
+of 6c87dfc beside the other runs, and the ramp at slow 14.5 min in a design run with nothing beside it. `make
+crossings` on commit 430b45d took 9.2 min with 4 runs at once (36 min of CPU). The wall times below are a run's in
+the CI run of 6c87dfc, read from its run folders; each run is one ngspice thread (the flow two cores), so a run's
+wall time is close to its CPU time where no more runs than cores were going.
 
 | bench | runs in CI | wall time a run in the CI run |
 |---|---|---|
-| ramp (whole circuit, one corner) | 3 | 14.2-14.7 min |
-| trim (one mismatch sample) | 80 | 54-77 s, median 64 s |
-| trimrange | 3 | 97-110 s |
-| trimchoice | 2 | 111 s |
-| latch | 3 + 3 in signoff/comparator.toml | 122-128 s, 108-114 s |
-| noise | 3 | 21-30 s |
-| logic | 1 | 10 s |
-| faults: trim_string_bends (trimrange at 3 corners), latch_risers_by_straps (latch at 3 corners) | 1 + 1 | 95 s, 108 s |
+| ramp (whole circuit with the model's block simulations, one corner) | 3 | 15.9-17.0 min |
+| trim (one mismatch sample) | 80 | 55-106 s, median 64 s |
+| model (block simulations and the model, one sample) | 120 + 3 | 10.6-23.7 s, median 12.5 s |
+| trimrange | 3 | 86-88 s |
+| trimchoice | 2 | 175-184 s |
+| latch | 3 + 3 in signoff/comparator.toml | 115-122 s, 167-188 s |
+| noise | 3 | 19-21 s |
+| logic | 1 | 9 s |
+| flow (the OpenROAD flow of the logic, 2 cores) | 1 | 74 s (85 s of CPU) |
+| faults: trim_string_bends (trimrange at 3 corners), weight_one_unit_short (model at 3 corners), split_window_short (logic) | 3 + 3 + 1 | 78-83 s, 10-11 s, 8 s |
+| fault latch_risers_by_straps (latch at 3 corners, signoff/comparator.toml) | 3 | 168-176 s |
 
 ## Documents
 

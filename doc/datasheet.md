@@ -6,8 +6,10 @@ and a folded-cascode comparator with a clamped regenerative latch decides each b
 die by a correction pair in the preamp, a replica of the input pair, driven from a 6-bit rhigh string DAC
 (trim[5:0]), so a trim code moves the threshold one to one.
 
-Every figure below names the run that made it and says whether the comparator in it was extracted from its drawn
-layout or simulated on its schematic. The other blocks are schematics with no layout.
+Every figure below names the run that made it and says whether it comes from the behavioural model, from a
+transistor run with the comparator extracted from its drawn layout or on its schematic, or from the routed logic.
+The analog blocks other than the comparator are schematics with no layout. The model predicts an SNDR of 60.1 dB
+for the worst of 40 mismatch samples at the worst corner, and a trimmed yield of 40 of 40 at every corner.
 
 ## Pins
 
@@ -43,11 +45,11 @@ restored. The logic registers it on the rising edge that ends the cycle and swit
 its controls leave as complements (ctl_b), which drive each bottom plate's clocked inverter directly.
 dout and valid follow one conversion later.
 
-The top plates follow the input through the top-plate switches with a time constant of about 60 ns at slow and
-under 10 ns at tt and fast, so the input is sampled that much before s_top opens (an aperture delay). The 60 ns
-is the 80 ns measured with the earlier minimum-length PMOS, scaled by the switch's resistance near vcm at slow
-(17 against 23 kΩ, operating points). On the ramp bench's slope it reads as about 0.8 LSB of offset at slow; at
-19 kHz it costs nothing measurable.
+The top plates follow the input with a time constant of 68 ns at slow, 16 ns at tt and 10 ns at fast at mid-rail
+(the model bench's tracking runs without mismatch in the CI run named under Results, over the whole loop of the
+1 kΩ source, the bootstrapped switch, the input switches and the top-plate switch), so the input is sampled that
+much before s_top opens (an aperture delay). On the ramp bench's slope it reads as about 0.9 LSB of offset at slow;
+at 19 kHz it is a phase delay, and only its spread with the input level (a few ns) distorts.
 
 In test mode (tm high) the input switches are off, every split pair sits at its mid state and the top plates are
 held at vcm, so the comparator sees its own offset; cen stays high and cmp shows a decision every cycle, valid
@@ -78,7 +80,7 @@ with two dies on either side of the midpoint between codes 31 and 32 (row trim_c
 ## Results
 
 Figures marked **extracted** come from `signoff run signoff/adc.toml` in `.ci/run` on a clean clone of commit
-CIRUN on 2026-12-24 (the CI run), with the comparator extracted from its drawn layout (Magic, capacitance only)
+6c87dfc on 2026-12-24 (the CI run), with the comparator extracted from its drawn layout (Magic, capacitance only)
 and the other blocks as schematics. Figures marked **schematic** come from `signoff sim signoff/adc.toml latch
 noise trimrange --schematic` on commit cae3b0d, whose circuits are the same, with the comparator's schematic (no
 wire loads) in its place. The trim search and the ramp were not run on the schematic. Figures marked **model**
@@ -135,8 +137,8 @@ gain is 1.000 within 0.1 %, above). The offset after trim is the trip point of t
 two codes around the threshold. Every one of the 80 lies within the stretch row's ±0.5 mV, and no run retried in
 the simulator.
 
-The ramp's offset at slow lies 0.75 LSB below that at tt and fast, about the 0.8 LSB that the aperture delay above
-gives on the ramp's slope.
+The ramp's offset at slow lies 0.75 LSB below that at tt and fast; the aperture delays above differ by 52 ns
+between slow and tt, which is 0.70 LSB on the ramp's slope.
 
 ## Behavioural model
 
@@ -163,34 +165,34 @@ trim when its SNDR is at least 56 dB and its offset after trim is within ±1 mV.
 
 | figure | limit | tt | slow | fast | kind |
 |---|---|---|---|---|---|
-| SNDR, 40 mismatch samples, worst / median / best (dB) | ≥ 56, stretch 59 | TT_SNDR | SLOW_SNDR | FAST_SNDR | model |
-| SNDR, standard deviation over the 40 (dB) | | TT_SD | SLOW_SD | FAST_SD | model |
-| ENOB, worst / median of the 40 (bits) | | TT_ENOB | SLOW_ENOB | FAST_ENOB | model |
-| SFDR, worst of the 40 (dB) | | TT_SFDR | SLOW_SFDR | FAST_SFDR | model |
-| HD3, worst of the 40 (dBc) | | TT_HD3 | SLOW_HD3 | FAST_HD3 | model |
-| SNDR without mismatch, row sndr_nominal (dB) | ≥ 56 | TT_NOM | SLOW_NOM | FAST_NOM | model |
-| trimmed yield: samples good after trim | | TT_GOOD | SLOW_GOOD | FAST_GOOD | model |
-| offset before trim, 40 samples (mV) | | TT_BEFORE | SLOW_BEFORE | FAST_BEFORE | model |
-| offset after the tester's trim, 40 samples (mV) | ±1 | TT_AFTER | SLOW_AFTER | FAST_AFTER | model |
-| model against the transistor ramp, mean absolute code difference (LSB) | ≤ 1 | TT_MAD | SLOW_MAD | FAST_MAD | model, extracted |
-| tracking lag at 0.5 V, without mismatch / over the 40 (ns) | | TT_TAU | SLOW_TAU | FAST_TAU | model parameter |
-| sampling network's resistance at 0.5 V, source included (kΩ) | | TT_R | SLOW_R | FAST_R | model parameter |
-| unit capacitor, top-plate parasitic a side (fF) | | TT_C | SLOW_C | FAST_C | model parameter |
-| kT/C of a top plate (µV rms) | | TT_KTC | SLOW_KTC | FAST_KTC | model parameter |
-| comparator noise as the model takes it, an estimate (mV rms) | | TT_NOISE | SLOW_NOISE | FAST_NOISE | model parameter |
+| SNDR, 40 mismatch samples, worst / median / best (dB) | ≥ 56, stretch 59 | 60.29 / 60.74 / 60.92 | 60.35 / 60.85 / 61.09 | 60.09 / 60.46 / 60.79 | model |
+| SNDR, standard deviation over the 40 (dB) | | 0.12 | 0.13 | 0.13 | model |
+| ENOB, worst / median of the 40 (bits) | | 9.72 / 9.80 | 9.73 / 9.82 | 9.69 / 9.75 | model |
+| SFDR, worst of the 40 (dB) | | 72.9 | 72.7 | 73.8 | model |
+| HD3, worst of the 40 (dBc) | | -76.0 | -75.0 | -74.2 | model |
+| SNDR without mismatch, row sndr_nominal (dB) | ≥ 56 | 60.71 | 60.94 | 60.52 | model |
+| trimmed yield: samples good after trim | | 40 of 40 | 40 of 40 | 40 of 40 | model |
+| offset before trim, 40 samples (mV) | | -7.84 to +6.08 | -7.71 to +6.08 | -8.05 to +6.05 | model |
+| offset after the tester's trim, 40 samples (mV) | ±1 | -0.35 to +0.51 | -0.41 to +0.49 | -0.57 to +0.53 | model |
+| model against the transistor ramp, mean absolute code difference (LSB) | ≤ 1 | 0.00 | 0.00 | 0.00 | model, extracted |
+| tracking lag at 0.5 V, without mismatch / over the 40 (ns) | | 15.7 / 14.5-17.0 | 67.6 / 52.0-85.1 | 9.8 / 9.6-10.0 | model parameter |
+| sampling network's resistance at 0.5 V, source included (kΩ) | | 4.85 | 19.1 | 3.35 | model parameter |
+| unit capacitor, top-plate parasitic a side (fF) | | 6.32, 86.7 | 6.92, 95.3 | 5.72, 78.5 | model parameter |
+| kT/C of a top plate (µV rms) | | 35 | 32 | 40 | model parameter |
+| comparator noise as the model takes it, an estimate (mV rms) | | 0.277 / 0.260-0.290 | 0.251 / 0.233-0.264 | 0.326 / 0.310-0.339 | model parameter |
 
 With no failing sample in 40 at any corner, the trimmed yield is 100 % of the samples; 40 samples bound a
 failure rate only below 7 % (95 % confidence). The SNDR lies about 1 dB below the quantisation limit of 61.9 dB
-without mismatch, mostly from the comparator noise; the capacitor mismatch costs the worst sample a few tenths of a
-dB more, and the sampling network's signal-dependent lag puts HD3 at -81 to -83 dBc without mismatch. On the ramp, the model gives the transistors' 16 codes at every
-corner with the sampling lag; without it the difference would be 0.19, 0.94 and 0.19 LSB at tt, slow and fast
-(a design run of the model against the codes of the CI run of cae3b0d), since the top plates' lag of TAU_SLOW ns at slow is
-about 0.8 LSB on the ramp's slope. Some inputs sit 0.03-0.10 LSB from a model transition, so the exact match is
-no wide margin (the same design run).
+without mismatch, mostly from the comparator noise; the capacitor mismatch costs the worst sample a few tenths
+of a dB more, and the sampling network's signal-dependent lag puts HD3 at -81 to -83 dBc without mismatch. On the
+ramp, the model gives the transistors' 16 codes at every corner with the sampling lag; without it the difference
+would be 0.19, 0.94 and 0.19 LSB at tt, slow and fast (a design run of the model against the codes of the CI run
+of cae3b0d), since the top plates' lag of 68 ns at slow is about 0.9 LSB on the ramp's slope. Some inputs sit
+0.03-0.10 LSB from a model transition, so the exact match is no wide margin (the same design run).
 
-Figure of merit (Walden, P / (2^ENOB f_s)) at tt, with the worst sample's ENOB of the model: FOM_TOTAL fJ per
-conversion step with the core, reference and logic power (ANALOG_P µW extracted and LOGIC_P µW routed), and
-FOM_ANALOG fJ with the analog power alone.
+Figure of merit (Walden, P / (2^ENOB f_s)) at tt, with the worst sample's ENOB of the model: 335 fJ per
+conversion step with the core, reference and logic power (41.5 µW extracted and 15.1 µW routed), and
+246 fJ with the analog power alone.
 
 ## Logic
 
@@ -202,17 +204,17 @@ tm and rst_n are asynchronous inputs to two-register synchronisers.
 
 | figure | limit | value | kind |
 |---|---|---|---|
-| routing and DRC violations (router, antenna, the flow's KLayout block rules) | 0 | FLOW_VIOL | routed |
-| worst setup slack, slow / fast Liberty (ns) | ≥ 0 | FLOW_SETUP | routed |
-| worst hold slack, slow / fast Liberty (ns) | ≥ 0 | FLOW_HOLD | routed |
-| logic power, typical Liberty 1.2 V 25 °C, 48 conversions of a full-scale sine (µW) | | LOGIC_P | routed |
-| area of the routed logic: die / core (µm²) | | FLOW_AREA | routed |
-| standard cells, registers among them | | FLOW_CELLS | routed |
+| routing and DRC violations (router, antenna, the flow's KLayout block rules) | 0 | 0 | routed |
+| worst setup slack, slow / fast Liberty (ns) | ≥ 0 | 18.40 / 19.24 | routed |
+| worst hold slack, slow / fast Liberty (ns) | ≥ 0 | 0.315 / 0.103 | routed |
+| logic power, typical Liberty 1.2 V 25 °C, 48 conversions of a full-scale sine (µW) | | 15.1 | routed |
+| area of the routed logic: die / core (µm²) | | 18,735 / 9,954 | routed |
+| standard cells, registers among them | | 290, 58 | routed |
 
 The power is that of the routed netlist with its extracted parasitics, with each pin's activity from a zero-delay
 gate-level simulation of 48 conversions (flow/activity_tb.sv, every code checked), so glitches are not counted.
-The flow's KLayout deck also flags FLOW_DENSITY chip-level density rules (windows of up to 800 µm), which a
-block of this size can't meet alone; they are printed apart and left to the chip's fill. The flow's LVS was not
+The flow's KLayout deck also flags 13 chip-level density rules (windows of up to 800 µm), which a block
+of this size can't meet alone; they are printed apart and left to the chip's fill. The flow's LVS was not
 run, since its `make lvs` fails as installed.
 
 ## Layout
@@ -248,11 +250,18 @@ twice, about 15 fF a summing node, alike on both sides.
 
 ## Plots
 
-Drawn by `python3 scripts/plots.py build/signoff/adc doc/plots` from the CI run named above (extracted
-comparator).
+Drawn by `python3 scripts/plots.py build/signoff/adc doc/plots` from the CI run named above (comparator
+extracted, model with its parameters from that run), and the routed logic by scripts/logic_layout.py from that
+run's GDS of the flow.
 
-![Ramp code error, tt](plots/ramp_error.png)
+![Ramp code error, tt, transistors and model](plots/ramp_error.png)
 
 ![Trip point against trim code, tt](plots/trim_codes.png)
 
 ![Offset before and after trim, slow and fast](plots/trim_offsets.png)
+
+![SNDR of the model over the 40 samples at each corner](plots/model_sndr.png)
+
+![Spectrum of the model's lowest sample](plots/model_spectrum.png)
+
+![Routed logic](plots/logic_layout.png)
