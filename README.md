@@ -114,8 +114,9 @@ to 207 min, which bounds their CPU time from above, since up to eleven runs shar
 comparator's configuration ran. On 2 cores CI would need about 105 min (an estimate from that sum; CI was not run
 on 2 cores). The CI run of afa1f4b took 25.7 min with the flow bench failing at once (doc/failures.md, Logic
 flow), and that of a8af5d9, with the configurations one after the other and the DAC's weights read one side at
-a time, 33.2 min. `make convert` was not run on its own in this pass; its ramp at tt took 16.6 min in the CI run
-of 6c87dfc beside the other runs, and the ramp at slow 14.5 min in a design run with nothing beside it. `make
+a time, 33.2 min. `make convert` on a clean clone of 7c8ae65 with an empty HOME exited 0 in 19.8 min, printing the 16 codes, each
+equal to the model's, and the fit of the CI run's ramp at tt; it ran beside that commit's `.ci/run`, which then took
+31.0 min and exited 0 with the same figures. The ramp at slow took 14.5 min in a design run with nothing beside it. `make
 crossings` on commit 430b45d took 9.2 min with 4 runs at once (36 min of CPU). The wall times below are a run's in
 the CI run of 6c87dfc, read from its run folders; each run is one ngspice thread (the flow two cores), so a run's
 wall time is close to its CPU time where no more runs than cores were going.
