@@ -206,7 +206,7 @@ def main() -> int:
     print(f"power_uw = {power * 1e6:.3f}")
     print(f"supply_power_uw = {supply * vdd * 1e6:.3f}")
     print(f"reference_power_uw = {reference * float(env['SIGNOFF_VREF']) * 1e6:.3f}")
-    print(f"model_tau_mid_ns = {np.interp(0.5, found.lag.levels, found.lag.tau) * 1e9:.3f}")
+    print(f"model_tau_mid_ns = {np.interp(COMMON_MODE, found.lag.levels, found.lag.tau) * 1e9:.3f}")
     print(f"model_mad_lsb = {np.mean(np.abs(predicted - np.array(codes))):.4f}")
     return 0
 

@@ -288,14 +288,6 @@ class Integration:
     trim_volts: float
 
 
-def crossing(session: Session, expression: str, level: float, edge: str, start: float, stop: float) -> float:
-    """First time between start and stop that expression crosses level on edge (rise or fall)."""
-    session.count += 1
-    name = f"crossing{session.count}"
-    return parse_value(session.command(
-        f"meas tran {name} when {expression}={level:.6g} {edge}=1 from={start:.9e} to={stop:.9e}"), name)
-
-
 def integration(code: int, nets: dict[str, str]) -> Integration:
     """The comparator's first integration window from an operating point at code code with shorted inputs, from
     the reset's fall to the tail's return through half the supply, as the noise bench takes it: what ln - lp
@@ -308,8 +300,8 @@ def integration(code: int, nets: dict[str, str]) -> Integration:
     try:
         falling = PERIOD / 2
         session.run_until(falling + WINDOW_SEARCH)
-        opened = crossing(session, f"v({nets['reset']})", vdd / 2, "fall", falling, falling + WINDOW_SEARCH)
-        closed = crossing(session, f"v({tail})", vdd / 2, "rise", opened, falling + WINDOW_SEARCH)
+        opened = session.crossing_time(f"v({nets['reset']})", vdd / 2, "fall", falling, falling + WINDOW_SEARCH)
+        closed = session.crossing_time(f"v({tail})", vdd / 2, "rise", opened, falling + WINDOW_SEARCH)
         rise = session.value_at(f"v({nets['ln']})", closed) - session.value_at(f"v({nets['lp']})", closed)
         volts = session.value_at("v(vtrp)", falling) - session.value_at("v(vtrn)", falling)
     finally:

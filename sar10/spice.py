@@ -116,12 +116,13 @@ class Session:
         name = f"average{self.count}"
         return parse_value(self.command(f"meas tran {name} avg {expression} from={start:.9e} to={stop:.9e}"), name)
 
-    def fall_time(self, expression: str, level: float, start: float, stop: float) -> float:
-        """First time between start and stop that expression falls through level; no crossing is an error."""
+    def crossing_time(self, expression: str, level: float, edge: str, start: float, stop: float) -> float:
+        """First time between start and stop that expression crosses level on edge (rise or fall); no crossing is
+        an error."""
         self.count += 1
         name = f"crossing{self.count}"
-        return parse_value(
-            self.command(f"meas tran {name} when {expression}={level:.6g} fall=1 from={start:.9e} to={stop:.9e}"), name)
+        return parse_value(self.command(
+            f"meas tran {name} when {expression}={level:.6g} {edge}=1 from={start:.9e} to={stop:.9e}"), name)
 
     def close(self) -> None:
         try:

@@ -203,8 +203,10 @@ def integration_rise(session: Session, nets: dict[str, str], falling: float, vdd
     """What ln - lp gains over the comparator's integration window in the cycle whose clock fell at falling: from
     the release of its reset to the close of its window, so neither the reset nor the regeneration is in it. It is
     the residual offset times one gain for neighbouring trim codes."""
-    released = session.fall_time(f"v({nets['reset']})", RELEASE_LEVEL * vdd, falling, falling + WINDOW_SEARCH)
-    closed = session.fall_time(f"v({nets['window']})", CLOSE_LEVEL * vdd, released, falling + WINDOW_SEARCH)
+    released = session.crossing_time(f"v({nets['reset']})", RELEASE_LEVEL * vdd, "fall", falling,
+                                     falling + WINDOW_SEARCH)
+    closed = session.crossing_time(f"v({nets['window']})", CLOSE_LEVEL * vdd, "fall", released,
+                                   falling + WINDOW_SEARCH)
 
     def difference(instant: float) -> float:
         return session.value_at(f"v({nets['ln']})", instant) - session.value_at(f"v({nets['lp']})", instant)

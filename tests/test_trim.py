@@ -254,7 +254,7 @@ class WaveformSession:
     integration probe asks for."""
 
     # the session's own crossing measurement, which sends its meas command to command() below
-    fall_time = Session.fall_time
+    crossing_time = Session.crossing_time
 
     def __init__(self, time, waves):
         self.time_points = time
