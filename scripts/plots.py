@@ -123,8 +123,7 @@ def sndr_samples(build: Path) -> dict[str, dict[int, float]]:
     return found
 
 
-def model_sndr(build: Path, out: Path) -> None:
-    found = sndr_samples(build)
+def model_sndr(found: dict[str, dict[int, float]], out: Path) -> None:
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
     for corner, values in found.items():
         samples = sorted(values)
@@ -136,8 +135,7 @@ def model_sndr(build: Path, out: Path) -> None:
            "SNDR, full-scale 19 kHz sine at 200 kS/s, model", out / "model_sndr.png")
 
 
-def model_spectrum(build: Path, out: Path) -> None:
-    found = sndr_samples(build)
+def model_spectrum(build: Path, found: dict[str, dict[int, float]], out: Path) -> None:
     corner, sample = min(((c, s) for c in found for s in found[c]), key=lambda key: found[key[0]][key[1]])
     path = build / "spec" / "model" / f"{corner}_sample_{sample}" / "spectrum.txt"
     rows = []
@@ -174,8 +172,9 @@ def main() -> int:
         return 0
     trim_codes(build, out)
     trim_offsets(build, out)
-    model_sndr(build, out)
-    model_spectrum(build, out)
+    found = sndr_samples(build)
+    model_sndr(found, out)
+    model_spectrum(build, found, out)
     return 0
 
 
