@@ -370,6 +370,13 @@ samples (about 105 s of CPU each) and the three whole-circuit ramps were most of
 does not make a missing -Mdir path (checked with a one-line module), and a clean clone has no build/logic.
 Fix: the bench makes the folder first.
 
+**CI took 33.2 min once the model and the flow were in.** The clean-clone `.ci/run` of a8af5d9 spent 1486 s on the
+converter's rows, 183 s on its faults and about four minutes on the comparator's configuration after it. Cause: 123
+model runs of 15-18 s each, the trim-choice runs (about 130 s) started last because their row came after the
+specification's, and the comparator's configuration ran alone on three of the eight cores. Fix: the DAC's weights
+read both sides from one ac analysis (19 operating points a run in place of 38, the same weights), the project's
+own rows are included first, and make test runs the two configurations side by side: 27.0 min for 6c87dfc.
+
 
 ## Model
 
