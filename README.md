@@ -45,8 +45,9 @@ SIGNOFF PASS: signoff/adc.toml with every row met and its three planted faults c
 trim_range at 14.38 mV, weight_one_unit_short by sndr_nominal at 51.09 dB, split_window_short by logic_bench
 with 21521 failures), and signoff/comparator.toml on the comparator alone (DRC 0, LVS match, latch_tau on the
 extraction, its layout fault latch_risers_by_straps caught by latch_tau at 1.178 ns). signoff/pending still holds
-two items of the project's own, neither a row of the specification: latch_node_wiring (8.0 fF a latch node
-against the plan's 5 fF) and simulator_stops (the retry kept against ngspice's stops; none in this run).
+three items of the project's own, none a row of the specification: latch_node_wiring (8.0 fF a latch node
+against the plan's 5 fF), simulator_stops (the retry kept against ngspice's stops; none in this run) and
+ci_time (CI at 27.0-30.6 min against its 30-minute budget, below).
 
 | row | limit | schematic tt / slow / fast | extracted tt / slow / fast |
 |---|---|---|---|
@@ -116,7 +117,10 @@ on 2 cores). The CI run of afa1f4b took 25.7 min with the flow bench failing at 
 flow), and that of a8af5d9, with the configurations one after the other and the DAC's weights read one side at
 a time, 33.2 min. `make convert` on a clean clone of 7c8ae65 with an empty HOME exited 0 in 19.8 min, printing the 16 codes, each
 equal to the model's, and the fit of the CI run's ramp at tt; it ran beside that commit's `.ci/run`, which then took
-31.0 min and exited 0 with the same figures. The ramp at slow took 14.5 min in a design run with nothing beside it. `make
+31.0 min and exited 0 with the same figures. The `.ci/run` of dd5f086 (the same benches, with one crossing
+measurement in place of two and the plots' reading shared), with nothing else running, exited 0 in 30.6 min with
+the same figures; every bench's runs took 15-20 % longer than in the run of 6c87dfc (trim median 78 against
+64 s, ramp 18.2-19.8 against 15.9-17.0 min), so the 30-minute budget stands in signoff/pending (ci_time). The ramp at slow took 14.5 min in a design run with nothing beside it. `make
 crossings` on commit 430b45d took 9.2 min with 4 runs at once (36 min of CPU). The wall times below are a run's in
 the CI run of 6c87dfc, read from its run folders; each run is one ngspice thread (the flow two cores), so a run's
 wall time is close to its CPU time where no more runs than cores were going.
